@@ -9,11 +9,26 @@ BENCHES := sp noise op tran loop p1db stage range_open
 PYTHON ?= python3
 PYTEST_ARGS ?=
 
-.PHONY: all netlist sim corners plots switch-loss test test-measure signoff clean
+.PHONY: all netlist layout sim corners plots switch-loss test test-measure signoff clean
 
-all: netlist
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-netlist: $(NETLISTS) $(LVS_NETLISTS)
+all: netlist layout
+
+netlist: $(NETLISTS) $(LVS_NETLISTS) build/lvs/jonra_core.spice
+
+# the core for LVS: the leaves without wire loads, then the core that wires them
+build/lvs/jonra_core.spice: $(LVS_NETLISTS) netlist/jonra_core.spice
+	cat $^ > $@
+
+# the drawn core, from its Magic script
+layout: build/gds/jonra_core.gds
+
+build/gds/jonra_core.gds: layout/jonra_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS from layout/jonra_core.tcl"; tail -20 $(@D)/magic.log; exit 1; }
 
 # simulation netlists keep the estimated wire loads
 build/netlist/%.spice: cells/%.sch

@@ -1,9 +1,11 @@
 * JONRA core
 * The drawn unit: the four leaf blocks and the supply decoupling. Inductors are off-core.
-.subckt jonra_core vdd vss iref range rfin ls lm_d lm_s ld rfout
+* Stage 2's feedback (fb) and input (in2) are separate pins, joined one level up, so that a bench
+* can break the loop on the drawn core.
+.subckt jonra_core vdd vss iref range rfin ls lm_d lm_s ld in2 fb rfout
 xbias vdd vss iref vg1 vcas vb2 vb3 vg3 jonra_bias
-xs1 vdd vss rfin vg1 vcas ls lm_d lm_s ld out1 jonra_stage1
-xs2 vdd vss out1 out1 out2 vb2 range jonra_stage2
+xs1 vdd vss rfin vg1 vcas ls lm_d lm_s ld in2 jonra_stage1
+xs2 vdd vss in2 fb out2 vb2 range jonra_stage2
 xbuf vdd vss out2 rfout vb3 vg3 jonra_buffer
 
 * decap, 20 pF

@@ -1,7 +1,8 @@
 * JONRA macro
 * Core plus the off-core lumped inductors. Ls returns to its own ground pin, VSSRF.
 .subckt jonra_top rfin_pin rfout vdd vss vssrf iref range
-xcore vdd vss iref range rfin ls lm_d lm_s ld rfout jonra_core
+* stage 2's feedback joined to its input
+xcore vdd vss iref range rfin ls lm_d lm_s ld in2 in2 rfout jonra_core
 
 * gate inductor: with Ls and M1's gate capacitance, resonance near 3.9 GHz
 xlg rfin_pin rfin jonra_ind l=3n
