@@ -117,7 +117,7 @@ C {lab_pin.sym} 2080 -480 0 0 {name=l23 sig_type=std_logic lab=pm}
 T {50 uA} 2240 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -160 0 0 {name=MR1
 l=0.13u
-w=3.65u
+w=4.1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -125,7 +125,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -110 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 -160 0 0 {name=l25 sig_type=std_logic lab=nr1}
-T {M1 replica, 1:115} 2240 -230 0 0 0.25 0.25 {}
+T {M1 replica, 1:102} 2240 -230 0 0 0.25 0.25 {}
 C {lab_pin.sym} 2120 -320 0 1 {name=l26 sig_type=std_logic lab=nr1}
 C {sg13g2_pr/rppd.sym} 2520 -320 0 0 {name=R1
 w=0.5u
@@ -162,7 +162,7 @@ C {lab_pin.sym} 3080 -480 0 0 {name=l32 sig_type=std_logic lab=pm}
 T {50 uA} 3240 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -160 0 0 {name=MR6
 l=0.3u
-w=2.5u
+w=3.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -170,7 +170,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3120 -110 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 -160 0 0 {name=l34 sig_type=std_logic lab=vb3}
-T {M6 replica, 1:52, same L} 3240 -230 0 0 0.25 0.25 {}
+T {M6 replica, 1:44, same L} 3240 -230 0 0 0.25 0.25 {}
 C {lab_pin.sym} 3120 -320 0 1 {name=l35 sig_type=std_logic lab=vb3}
 C {sg13g2_pr/cap_cmim.sym} 3520 -160 0 0 {name=C6
 model=cap_cmim
@@ -181,76 +181,60 @@ spiceprefix=X}
 C {lab_pin.sym} 3520 -190 0 0 {name=l36 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 3520 -130 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {tail gate decoupling} 3540 -235 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -480 0 0 {name=MP3
-l=0.5u
-w=100u
-ng=5
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3820 -530 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3780 -480 0 0 {name=l39 sig_type=std_logic lab=pm}
-T {25 uA: for a faster bias start-up} 3940 -550 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -320 0 0 {name=MR2
-l=0.13u
-w=2.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3780 -320 0 0 {name=l40 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 3920 -320 0 1 {name=l41 sig_type=std_logic lab=vss}
-T {M2 Vgs, source lifted like M2} 3940 -390 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 3820 -160 0 0 {name=RC
+C {sg13g2_pr/rppd.sym} 3820 -420 0 0 {name=RC
 w=0.5u
-l=26u
+l=11.2u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 3820 -130 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {M1 Vds, 0.26 V at tt} 3970 -235 0 0 0.25 0.25 {}
-C {lab_pin.sym} 3820 -400 0 1 {name=l43 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 3820 -240 0 1 {name=l44 sig_type=std_logic lab=ncas}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -480 0 0 {name=MP4
-l=0.5u
-w=100u
+C {lab_pin.sym} 3820 -450 0 1 {name=l_rc_a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3820 -390 0 1 {name=l_rc_b sig_type=std_logic lab=vcas}
+T {vcas 0.15 V below vdd (6 kohm): M1 Vds with
+M2 Vgs; no PMOS source to lose headroom at 1.08 V} 3940 -470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -160 0 0 {name=MN3
+l=1u
+w=25u
 ng=5
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4520 -530 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4480 -480 0 0 {name=l46 sig_type=std_logic lab=pm}
-T {25 uA: for a faster bias start-up} 4640 -550 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -320 0 0 {name=MR5
-l=0.13u
-w=2.5u
-ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4480 -320 0 0 {name=l47 sig_type=std_logic lab=vg3}
-C {lab_pin.sym} 4620 -320 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {follower Vgs, source lifted} 4640 -390 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 4520 -160 0 0 {name=RG
+C {lab_pin.sym} 3820 -190 0 1 {name=l_mn3_d sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 3780 -160 0 0 {name=l_mn3_g sig_type=std_logic lab=na}
+C {lab_pin.sym} 3820 -110 0 1 {name=l_mn3_s sig_type=std_logic lab=vss}
+N 3820 -160 3820 -130 {lab=vss}
+N 3820 -130 3820 -110 {lab=vss}
+T {25 uA sink, half of MN0} 3940 -230 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 4520 -420 0 0 {name=RG
 w=0.5u
-l=25.6u
+l=12.8u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 4520 -130 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {tail Vds, 0.3 V at tt} 4670 -235 0 0 0.25 0.25 {}
-C {lab_pin.sym} 4520 -400 0 1 {name=l50 sig_type=std_logic lab=vg3}
-C {lab_pin.sym} 4520 -240 0 1 {name=l51 sig_type=std_logic lab=nfol}
+C {lab_pin.sym} 4520 -450 0 1 {name=l_rg_a sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4520 -390 0 1 {name=l_rg_b sig_type=std_logic lab=vg3}
+T {vg3 0.17 V below vdd (6.8 kohm):
+the tail Vds with M5 Vgs} 4640 -470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -160 0 0 {name=MN4
+l=1u
+w=25u
+ng=5
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4520 -190 0 1 {name=l_mn4_d sig_type=std_logic lab=vg3}
+C {lab_pin.sym} 4480 -160 0 0 {name=l_mn4_g sig_type=std_logic lab=na}
+C {lab_pin.sym} 4520 -110 0 1 {name=l_mn4_s sig_type=std_logic lab=vss}
+N 4520 -160 4520 -130 {lab=vss}
+N 4520 -130 4520 -110 {lab=vss}
+T {25 uA sink, half of MN0} 4640 -230 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 5200 -160 0 0 {name=C5
 model=cap_cmim
 w=20u
@@ -287,13 +271,3 @@ N 3120 -480 3120 -510 {lab=vdd}
 N 3120 -130 3120 -110 {lab=vss}
 N 3120 -160 3120 -130 {lab=vss}
 N 3120 -450 3120 -190 {lab=vb3}
-N 3820 -510 3820 -530 {lab=vdd}
-N 3820 -480 3820 -510 {lab=vdd}
-N 3820 -320 3920 -320 {lab=vss}
-N 3820 -450 3820 -350 {lab=vcas}
-N 3820 -290 3820 -190 {lab=ncas}
-N 4520 -510 4520 -530 {lab=vdd}
-N 4520 -480 4520 -510 {lab=vdd}
-N 4520 -320 4620 -320 {lab=vss}
-N 4520 -450 4520 -350 {lab=vg3}
-N 4520 -290 4520 -190 {lab=nfol}

@@ -13,15 +13,15 @@ C {ipin.sym} -300 -230 0 0 {name=p5 sim_pinnumber=5 lab=vb3}
 C {ipin.sym} -300 -200 0 0 {name=p6 sim_pinnumber=6 lab=vg3}
 C {sg13g2_pr/cap_cmim.sym} 0 100 2 0 {name=Cc2
 model=cap_cmim
-w=24u
-l=24u
+w=27.6u
+l=27.6u
 m=1
 spiceprefix=X}
 N 0 130 0 150 {lab=g5}
 C {lab_pin.sym} 0 150 0 1 {name=l7 sig_type=std_logic lab=g5}
 N 0 70 0 50 {lab=in3}
 C {lab_pin.sym} 0 50 0 1 {name=l8 sig_type=std_logic lab=in3}
-T {coupling to the follower gate, 0.9 pF;
+T {coupling to the follower gate, 1.15 pF;
 bottom plate on stage 2 side} -60 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=Rg5
 w=0.5u
@@ -36,11 +36,11 @@ C {lab_pin.sym} 0 -250 0 1 {name=l9 sig_type=std_logic lab=vg3}
 N 0 -170 0 -150 {lab=g5}
 C {lab_pin.sym} 0 -150 0 1 {name=l10 sig_type=std_logic lab=g5}
 T {follower gate bias: 10 kohm rppd
-from vg3 (0.88 V at tt)} -60 -130 0 0 0.3 0.3 {layer=8}
+from vg3 (1.03 V at tt)} -60 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 -200 0 0 {name=M5
 l=0.13u
-w=104u
-ng=10
+w=90u
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -52,12 +52,12 @@ N 370 -170 370 -150 {lab=s5}
 C {lab_pin.sym} 370 -150 0 1 {name=l13 sig_type=std_logic lab=s5}
 N 370 -200 460 -200 {lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {source follower, 104 um at 3.1 mA
+T {source follower, 90 um at 2.7 mA
 into 50 ohm} 290 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 100 0 0 {name=M6
 l=0.3u
-w=130u
-ng=13
+w=170u
+ng=17
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -68,20 +68,50 @@ C {lab_pin.sym} 310 100 0 0 {name=l16 sig_type=std_logic lab=vb3}
 N 370 130 370 150 {lab=vss}
 C {lab_pin.sym} 370 150 0 1 {name=l17 sig_type=std_logic lab=vss}
 N 370 100 370 130 {lab=vss}
-T {tail current source, 3.1 mA from vb3;
-130 um for 0.25 V of headroom} 290 170 0 0 0.3 0.3 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=Cout
+T {tail current source, 2.7 mA from vb3;
+170 um: Vdsat 60 mV under its Vds at 1.08 V} 290 170 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=Cout1
 model=cap_cmim
-w=55u
-l=55u
+w=27.5u
+l=27.5u
 m=1
 spiceprefix=X}
 N 700 -230 700 -250 {lab=s5}
 C {lab_pin.sym} 700 -250 0 1 {name=l18 sig_type=std_logic lab=s5}
 N 700 -170 700 -150 {lab=rfout}
 C {lab_pin.sym} 700 -150 0 1 {name=l19 sig_type=std_logic lab=rfout}
-T {output DC block, 4.5 pF: 11 ohm at
-3.1 GHz against the 50 ohm load} 640 -130 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=Cout2
+model=cap_cmim
+w=27.5u
+l=27.5u
+m=1
+spiceprefix=X}
+N 0 870 0 850 {lab=s5}
+C {lab_pin.sym} 0 850 0 1 {name=l18_cout2 sig_type=std_logic lab=s5}
+N 0 930 0 950 {lab=rfout}
+C {lab_pin.sym} 0 950 0 1 {name=l19_cout2 sig_type=std_logic lab=rfout}
+C {sg13g2_pr/cap_cmim.sym} 150 900 0 0 {name=Cout3
+model=cap_cmim
+w=27.5u
+l=27.5u
+m=1
+spiceprefix=X}
+N 150 870 150 850 {lab=s5}
+C {lab_pin.sym} 150 850 0 1 {name=l18_cout3 sig_type=std_logic lab=s5}
+N 150 930 150 950 {lab=rfout}
+C {lab_pin.sym} 150 950 0 1 {name=l19_cout3 sig_type=std_logic lab=rfout}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=Cout4
+model=cap_cmim
+w=27.5u
+l=27.5u
+m=1
+spiceprefix=X}
+N 300 870 300 850 {lab=s5}
+C {lab_pin.sym} 300 850 0 1 {name=l18_cout4 sig_type=std_logic lab=s5}
+N 300 930 300 950 {lab=rfout}
+C {lab_pin.sym} 300 950 0 1 {name=l19_cout4 sig_type=std_logic lab=rfout}
+T {output DC block, 4.5 pF in four 27.5 um
+units: 11 ohm at 3.1 GHz against 50 ohm} 640 -130 0 0 0.3 0.3 {layer=8}
 T {wire loads: estimates, dropped from LVS (lvs_ignore=open)} -20 310 0 0 0.35 0.35 {layer=8}
 C {capa.sym} 0 400 0 0 {name=Cw1
 m=1
@@ -133,7 +163,7 @@ N 550 430 550 450 {lab=vss}
 C {lab_pin.sym} 550 450 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {capa.sym} 660 400 0 0 {name=Cbp1
 m=1
-value=10.6f
+value=13f
 lvs_ignore=open}
 N 660 370 660 350 {lab=in3}
 C {lab_pin.sym} 660 350 0 1 {name=l32 sig_type=std_logic lab=in3}
@@ -141,7 +171,7 @@ N 660 430 660 450 {lab=vss}
 C {lab_pin.sym} 660 450 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {capa.sym} 770 400 0 0 {name=Cbp2
 m=1
-value=41f
+value=52f
 lvs_ignore=open}
 N 770 370 770 350 {lab=rfout}
 C {lab_pin.sym} 770 350 0 1 {name=l34 sig_type=std_logic lab=rfout}

@@ -15,19 +15,49 @@ C {iopin.sym} -300 -170 0 0 {name=p7 sim_pinnumber=7 lab=lm_d}
 C {iopin.sym} -300 -140 0 0 {name=p8 sim_pinnumber=8 lab=lm_s}
 C {iopin.sym} -300 -110 0 0 {name=p9 sim_pinnumber=9 lab=ld}
 C {opin.sym} -300 -80 0 0 {name=p10 sim_pinnumber=10 lab=out1}
-C {sg13g2_pr/cap_cmim.sym} 0 100 2 0 {name=Cin
+C {sg13g2_pr/cap_cmim.sym} 0 100 2 0 {name=Cin1
 model=cap_cmim
-w=55u
-l=55u
+w=27.5u
+l=27.5u
 m=1
 spiceprefix=X}
 N 0 130 0 150 {lab=rfin}
 C {lab_pin.sym} 0 150 0 1 {name=l11 sig_type=std_logic lab=rfin}
 N 0 70 0 50 {lab=vg1}
 C {lab_pin.sym} 0 50 0 1 {name=l12 sig_type=std_logic lab=vg1}
-T {DC block, 4.5 pF: large against
-the gate, so M1 sets the match;
-bottom plate on the gate side} -60 170 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 900 2 0 {name=Cin2
+model=cap_cmim
+w=27.5u
+l=27.5u
+m=1
+spiceprefix=X}
+N 0 930 0 950 {lab=rfin}
+C {lab_pin.sym} 0 950 0 1 {name=l11_cin2 sig_type=std_logic lab=rfin}
+N 0 870 0 850 {lab=vg1}
+C {lab_pin.sym} 0 850 0 1 {name=l12_cin2 sig_type=std_logic lab=vg1}
+C {sg13g2_pr/cap_cmim.sym} 150 900 2 0 {name=Cin3
+model=cap_cmim
+w=27.5u
+l=27.5u
+m=1
+spiceprefix=X}
+N 150 930 150 950 {lab=rfin}
+C {lab_pin.sym} 150 950 0 1 {name=l11_cin3 sig_type=std_logic lab=rfin}
+N 150 870 150 850 {lab=vg1}
+C {lab_pin.sym} 150 850 0 1 {name=l12_cin3 sig_type=std_logic lab=vg1}
+C {sg13g2_pr/cap_cmim.sym} 300 900 2 0 {name=Cin4
+model=cap_cmim
+w=27.5u
+l=27.5u
+m=1
+spiceprefix=X}
+N 300 930 300 950 {lab=rfin}
+C {lab_pin.sym} 300 950 0 1 {name=l11_cin4 sig_type=std_logic lab=rfin}
+N 300 870 300 850 {lab=vg1}
+C {lab_pin.sym} 300 850 0 1 {name=l12_cin4 sig_type=std_logic lab=vg1}
+T {DC block, 4.5 pF in four 27.5 um units
+(30 um generator limit): large against the
+gate, so M1 sets the match; bottom plates on vg1} -60 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 100 0 0 {name=M1
 l=0.13u
 w=420u
@@ -44,11 +74,11 @@ C {lab_pin.sym} 370 150 0 1 {name=l15 sig_type=std_logic lab=ls}
 N 370 100 460 100 {lab=vss}
 C {lab_pin.sym} 460 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {420 um: gate capacitance for an
-input Q near 1; 4.9 mA from the mirror} 290 170 0 0 0.3 0.3 {layer=8}
+input Q near 1; 5.1 mA at tt from the mirror} 290 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 -200 0 0 {name=M2
 l=0.13u
-w=150u
-ng=15
+w=180u
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -60,8 +90,8 @@ N 370 -170 370 -150 {lab=lm_s}
 C {lab_pin.sym} 370 -150 0 1 {name=l19 sig_type=std_logic lab=lm_s}
 N 370 -200 460 -200 {lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {cascode, 150 um: low impedance
-at the far end of Lm} 290 -130 0 0 0.3 0.3 {layer=8}
+T {cascode, 180 um: its Vgs leaves M1 50 mV
+over Vdsat at 1.08 V; low impedance at Lm} 290 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Ccas
 model=cap_cmim
 w=30u
@@ -74,10 +104,10 @@ N 0 -170 0 -150 {lab=vss}
 C {lab_pin.sym} 0 -150 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {cascode gate decoupling
 (bottom plate on vss)} -60 -130 0 0 0.3 0.3 {layer=8}
-C {sg13g2_pr/rsil.sym} 700 -200 2 0 {name=Rq
-w=2u
-l=720u
-model=rsil
+C {sg13g2_pr/rppd.sym} 700 -200 2 0 {name=Rq
+w=1u
+l=30u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
@@ -86,24 +116,24 @@ N 700 -170 700 -150 {lab=ld}
 C {lab_pin.sym} 700 -150 0 1 {name=l23 sig_type=std_logic lab=ld}
 N 700 -230 700 -250 {lab=vdd}
 C {lab_pin.sym} 700 -250 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {de-Q across Ld, 2.5 kohm:
-band flatness} 640 -130 0 0 0.3 0.3 {layer=8}
+T {de-Q across Ld, 7.9 kohm rppd: 30 squares,
+a few fF of body, no line at 4 GHz} 640 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 700 100 2 0 {name=Cc1
 model=cap_cmim
-w=12u
-l=12u
+w=13.2u
+l=13.2u
 m=1
 spiceprefix=X}
 N 700 130 700 150 {lab=out1}
 C {lab_pin.sym} 700 150 0 1 {name=l25 sig_type=std_logic lab=out1}
 N 700 70 700 50 {lab=ld}
 C {lab_pin.sym} 700 50 0 1 {name=l26 sig_type=std_logic lab=ld}
-T {0.22 pF: high-passes supply ripple
-below the band (K near 0.7 GHz);
+T {0.26 pF: high-passes supply ripple
+below the band (K near 0.9 GHz at ff_cold);
 tuned out by Ld} 640 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 1050 -200 2 0 {name=Rfb
 w=0.5u
-l=7.6u
+l=4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -113,19 +143,19 @@ N 1050 -170 1050 -150 {lab=fb1}
 C {lab_pin.sym} 1050 -150 0 1 {name=l61 sig_type=std_logic lab=fb1}
 N 1050 -230 1050 -250 {lab=ld}
 C {lab_pin.sym} 1050 -250 0 1 {name=l62 sig_type=std_logic lab=ld}
-T {R-C feedback, 4 kohm: real part
+T {R-C feedback, 2.2 kohm: real part
 for a wideband input match} 990 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1050 100 2 0 {name=Cfb
 model=cap_cmim
-w=15u
-l=15u
+w=30u
+l=30u
 m=1
 spiceprefix=X}
 N 1050 130 1050 150 {lab=vg1}
 C {lab_pin.sym} 1050 150 0 1 {name=l63 sig_type=std_logic lab=vg1}
 N 1050 70 1050 50 {lab=fb1}
 C {lab_pin.sym} 1050 50 0 1 {name=l64 sig_type=std_logic lab=fb1}
-T {feedback DC block, 0.35 pF: 0.12 kohm
+T {feedback DC block, 1.35 pF: 30 ohm
 at 4 GHz, small beside Rfb} 990 170 0 0 0.3 0.3 {layer=8}
 T {wire loads: estimates, dropped from LVS (lvs_ignore=open)} -20 330 0 0 0.35 0.35 {layer=8}
 C {capa.sym} 0 420 0 0 {name=Cw1
@@ -194,7 +224,7 @@ N 770 450 770 470 {lab=vss}
 C {lab_pin.sym} 770 470 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {capa.sym} 880 420 0 0 {name=Cbp1
 m=1
-value=41f
+value=52f
 lvs_ignore=open}
 N 880 390 880 370 {lab=vg1}
 C {lab_pin.sym} 880 370 0 1 {name=l43 sig_type=std_logic lab=vg1}
@@ -202,7 +232,7 @@ N 880 450 880 470 {lab=vss}
 C {lab_pin.sym} 880 470 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {capa.sym} 990 420 0 0 {name=Cbp2
 m=1
-value=3.8f
+value=4.3f
 lvs_ignore=open}
 N 990 390 990 370 {lab=ld}
 C {lab_pin.sym} 990 370 0 1 {name=l45 sig_type=std_logic lab=ld}
@@ -218,7 +248,7 @@ N 1100 450 1100 470 {lab=vss}
 C {lab_pin.sym} 1100 470 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {capa.sym} 1210 420 0 0 {name=Cbp3
 m=1
-value=5.3f
+value=15f
 lvs_ignore=open}
 N 1210 390 1210 370 {lab=fb1}
 C {lab_pin.sym} 1210 370 0 1 {name=l72 sig_type=std_logic lab=fb1}

@@ -47,7 +47,7 @@ saturated at 1.08 V, slow corner;
 vb2 decoupled to vdd in the bias} -60 -180 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 350 -250 0 0 {name=Rf
 w=0.5u
-l=10.3u
+l=9.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -57,11 +57,11 @@ N 350 -280 350 -300 {lab=out2}
 C {lab_pin.sym} 350 -300 0 1 {name=l13 sig_type=std_logic lab=out2}
 N 350 -220 350 -200 {lab=fb}
 C {lab_pin.sym} 350 -200 0 1 {name=l14 sig_type=std_logic lab=fb}
-T {feedback 5.3 kohm, rppd:
-little parasitic capacitance} 290 -180 0 0 0.3 0.3 {layer=8}
+T {feedback 4.9 kohm, rppd: high-gain gain, and
+stage 2 input (330 ohm) that loads Ld} 290 -180 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rsil.sym} 350 0 0 0 {name=Rsh
 w=2u
-l=1.44u
+l=0.63u
 model=rsil
 body=vss
 spiceprefix=X
@@ -71,23 +71,33 @@ N 350 -30 350 -50 {lab=out2}
 C {lab_pin.sym} 350 -50 0 1 {name=l15 sig_type=std_logic lab=out2}
 N 350 30 350 50 {lab=sh1}
 C {lab_pin.sym} 350 50 0 1 {name=l16 sig_type=std_logic lab=sh1}
-T {low-gain shunt, 9.5 ohm with contacts:
-out2 - Rsh - Csh - Msw - vss; with Msw sets
-the 12 dB step, stage 2 input change included} 290 70 0 0 0.3 0.3 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 350 200 0 0 {name=Csh
+T {low-gain shunt, 7 ohm with contacts:
+out2 - Rsh - Csh (two 30 um units, 2.7 pF) - Msw - vss;
+sets the 12 dB step, stage 2 input change included} 290 70 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 350 200 0 0 {name=Csh1
 model=cap_cmim
-w=38u
-l=38u
+w=30u
+l=30u
 m=1
 spiceprefix=X}
 N 350 170 350 150 {lab=sh1}
 C {lab_pin.sym} 350 150 0 1 {name=l17 sig_type=std_logic lab=sh1}
 N 350 230 350 250 {lab=sh2}
 C {lab_pin.sym} 350 250 0 1 {name=l18 sig_type=std_logic lab=sh2}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Csh2
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X}
+N 0 970 0 950 {lab=sh1}
+C {lab_pin.sym} 0 950 0 1 {name=l17_csh2 sig_type=std_logic lab=sh1}
+N 0 1030 0 1050 {lab=sh2}
+C {lab_pin.sym} 0 1050 0 1 {name=l18_csh2 sig_type=std_logic lab=sh2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 400 0 0 {name=Msw
 l=0.13u
-w=76u
-ng=8
+w=60u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -98,9 +108,9 @@ C {lab_pin.sym} 310 400 0 0 {name=l20 sig_type=std_logic lab=rangeb}
 N 370 430 370 450 {lab=vss}
 C {lab_pin.sym} 370 450 0 1 {name=l21 sig_type=std_logic lab=vss}
 N 370 400 370 430 {lab=vss}
-T {76 um switch, source at vss: full gate
+T {60 um switch, source at vss: full gate
 drive; its off capacitance costs high
-gain 0.4 to 0.8 dB (make switch-loss)} 290 470 0 0 0.3 0.3 {layer=8}
+gain 0.4 to 0.5 dB (make switch-loss)} 290 470 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=Mpu
 l=10u
 w=0.15u
@@ -206,7 +216,7 @@ N 660 680 660 700 {lab=vss}
 C {lab_pin.sym} 660 700 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {capa.sym} 770 650 0 0 {name=Cbp1
 m=1
-value=22f
+value=30f
 lvs_ignore=open}
 N 770 620 770 600 {lab=sh2}
 C {lab_pin.sym} 770 600 0 1 {name=l45 sig_type=std_logic lab=sh2}

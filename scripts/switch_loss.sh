@@ -5,8 +5,10 @@ cd "$(dirname "$0")/.."
 export PDK=ihp-sg13g2
 for corner in ss_hot ff_cold; do
   echo "== switch loss at $corner"
-  signoff sim signoff/jonra.toml sp --corner "$corner" --samples 0 --out "build/switch_loss/$corner" > /dev/null
+  # keep the run when a row misses: only its data files are read here
+  signoff sim signoff/jonra.toml sp --corner "$corner" --samples 0 --out "build/switch_loss/$corner" > /dev/null || true
   run="build/switch_loss/$corner/spec/sp/$corner"
+  test -s "$run/sp_hg.dat" || { echo "no sp run in $run"; exit 1; }
   copy="build/switch_loss/${corner}_without"
   rm -rf "$copy" && mkdir -p "$copy"
   cp "$run/run.sp" "$run/cells.spice" "$copy/"
