@@ -9,7 +9,7 @@ BENCHES := sp noise op tran loop p1db stage range_open
 PYTHON ?= python3
 PYTEST_ARGS ?=
 
-.PHONY: all netlist layout sim corners plots switch-loss test test-measure signoff clean
+.PHONY: all netlist layout sim corners crossings plots switch-loss test test-measure signoff clean
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -29,6 +29,20 @@ build/gds/jonra_core.gds: layout/jonra_core.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS from layout/jonra_core.tcl"; tail -20 $(@D)/magic.log; exit 1; }
+	$${PYTHON_EXE:-python3} -c "$$EXTBLOCK" $@
+
+# Magic writes rppd without EXTBlock (111/0): cover each pSD area that holds a SalBlock
+define EXTBLOCK
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
+salblock = db.Region(top.begin_shapes_rec(layout.layer(28, 0)))
+top.shapes(layout.layer(111, 0)).insert(psd.interacting(salblock))
+layout.write(sys.argv[1])
+endef
+export EXTBLOCK
 
 # simulation netlists keep the estimated wire loads
 build/netlist/%.spice: cells/%.sch
@@ -57,6 +71,22 @@ corners: netlist
 	  signoff sim signoff/jonra.toml $$bench --corner $$corner --samples 0 \
 	    --out build/signoff/$${bench}_$$corner || exit 1; \
 	done; done
+
+# the corner crossings, outside CI: sp, noise and op at each, figures in build/crossings/summary.txt
+CROSSINGS := ss_hot_wcs ff_cold_bcs ff_hot_low
+crossings: netlist
+	@mkdir -p build/crossings
+	@rm -f build/crossings/summary.txt
+	@# a missed row still prints its figures; a run that prints none stops here
+	@for corner in $(CROSSINGS); do for bench in sp noise op; do \
+	  echo "== $$bench $$corner"; \
+	  log=build/crossings/$${bench}_$$corner.log; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$${bench}_$$corner > $$log 2>&1; \
+	  grep -q "^$$bench $$corner:" $$log || { cat $$log; exit 1; }; \
+	  grep -E "^($$bench $$corner:|row )" $$log >> build/crossings/summary.txt; \
+	done; done
+	@cat build/crossings/summary.txt
 
 # datasheet curves (needs matplotlib)
 plots: netlist

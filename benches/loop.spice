@@ -1,8 +1,16 @@
-* JONRA stage-2 feedback loop, Tian's probe between Rf and the gate
+* JONRA stage-2 feedback loop, Tian's probe between the core's fb and in2 pins
 .include ../netlist/jonra_ind.spice
-.include open.spice
+.include ../netlist/jonra_core.spice
 .include fixture.spice
-xdut rfin rfout vdd vss vssrf iref range loopy loopy loopx vg1 jonra_top_open
+
+* core with its loop opened at its pins: loopx on fb, loopy on in2
+xdut vdd vss iref range core_rfin ls lm_d lm_s ld loopy loopx rfout jonra_core
+
+* off-core inductors, the same values as jonra_top's
+xlg rfin core_rfin jonra_ind l=1.7n
+xls ls vssrf jonra_ind l=0.825n
+xlm lm_d lm_s jonra_ind l=1.0n
+xld ld vdd jonra_ind l=6.3n
 
 .param rng=1
 vdd vdd_src 0 {vdd}
@@ -10,7 +18,7 @@ vrange range_src 0 {rng*vdd}
 rsource rfin 0 50
 rload rfout 0 50
 
-* probe: loopx on the feedback resistor, loopy on the gate
+* probe: loopx on the feedback resistor's far end, loopy on stage 2's input
 vloop loopx loopy dc 0 ac 1
 iloop 0 loopx dc 0 ac 0
 

@@ -1,45 +1,61 @@
-* JONRA stage checks: M1's gate admittance and stage 2's input resistance
+* JONRA stage checks: M1's gate admittance at the core's rfin pin, stage 2's input resistance
 .include ../netlist/jonra_ind.spice
-.include open.spice
+.include ../netlist/jonra_core.spice
 .include fixture.spice
-xdut rfin rfout vdd vss vssrf iref range out1 in2 in2 vg1 jonra_top_open
+
+* core with stage 2's feedback joined to its input beside the core, as jonra_top joins them
+xdut vdd vss iref range core_rfin ls lm_d lm_s ld in2 in2 rfout jonra_core
+
+* off-core inductors but Lg, the same values as jonra_top's
+xls ls vssrf jonra_ind l=0.825n
+xlm lm_d lm_s jonra_ind l=1.0n
+xld ld vdd jonra_ind l=6.3n
 
 .param rng=1
 vdd vdd_src 0 {vdd}
 vrange range_src 0 {rng*vdd}
-* RF input left open, so the gate sees the transistor side alone
-rsource rfin 0 1g
-* stage 1 joined to stage 2 for the gate run, parted for stage 2's input
-rjoin out1 in2 1m
+* terminate the fixture's unused input pad
+rsource rfin 0 50
+* leave the core's rfin open; 1 Gohm only sets its DC level
+ropen core_rfin 0 1g
 rload rfout 0 50
-igate 0 vg1 dc 0 ac 0
+igate 0 core_rfin dc 0 ac 0
 iin2 0 in2 dc 0 ac 0
+
+* AC ground for ld in stage 2's runs, so that Cc1 loads in2 with its capacitance alone
+cld ld ldac 1n
+rld ldac 0 1t
 
 .control
 set num_threads=1
 
-* supply current at the operating point, stages joined
+* supply current at the operating point
 op
 let idd_ma = -1000*i(vdd)
 print idd_ma
 
-* least conductance at M1's gate, 0.1 to 20 GHz
+* least conductance into rfin, 0.1 to 20 GHz
+* Cin is in series with M1's gate, and a series capacitor keeps the sign of the real part, so
+* the sign is the gate's own; Cin's series resistance (55 mohm a cap_cmim unit) can hide only a
+* negative gate conductance smaller than that resistance times |Ygate|^2
 alter igate acmag=1
 ac lin 399 0.1g 20g
-let ygate = 1/v(vg1)
-let gate_g_ms = 1000*real(ygate)
-meas ac ygate_re_min_ms min gate_g_ms
+let yrfin = 1/v(core_rfin)
+let rfin_g_ms = 1000*real(yrfin)
+meas ac ygate_re_min_ms min rfin_g_ms
 
-* stage 2's input resistance at 4 GHz, stage 1 parted
-alter rjoin 1g
+* stage 2's input resistance at 4 GHz, high gain
 alter igate acmag=0
+alter rld 1m
 alter iin2 acmag=1
 ac lin 1 4g 4g
 let rin2_hg_ohm = 1/real(1/v(in2))
 print rin2_hg_ohm
+
+* low gain
 alterparam rng=0
 reset
-alter rjoin 1g
+alter rld 1m
 alter iin2 acmag=1
 ac lin 1 4g 4g
 let rin2_lg_ohm = 1/real(1/v(in2))

@@ -2,7 +2,7 @@
 
 Draws the datasheet's curves from the run folders that `make plots` leaves under
 build/signoff (schematic runs of the sp and noise benches at each corner), and writes
-docs/s_parameters.png, docs/noise_figure.png and docs/stability.png.
+doc/s_parameters.png, doc/noise_figure.png and doc/stability.png.
 """
 
 import os
@@ -97,11 +97,11 @@ def plot_stability(path):
 
 def main():
     print("plots: s_parameters")
-    plot_s_parameters(os.path.join("docs", "s_parameters.png"))
+    plot_s_parameters(os.path.join("doc", "s_parameters.png"))
     print("plots: noise_figure")
-    plot_noise_figure(os.path.join("docs", "noise_figure.png"))
+    plot_noise_figure(os.path.join("doc", "noise_figure.png"))
     print("plots: stability")
-    plot_stability(os.path.join("docs", "stability.png"))
+    plot_stability(os.path.join("doc", "stability.png"))
 
 
 if __name__ == "__main__":

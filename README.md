@@ -51,7 +51,7 @@ The project's own rows from the design review, in the same run: the least real p
 admittance is 0.23 mS (ff_cold, above 0); the supply current at the sp operating point stays between
 10.0 and 11.9 mA; high-gain S21 with the RANGE pin open is 13.4 dB at ss_hot. The planted RANGE
 polarity fault is caught by function_tt (5.97 dB against 13). Open items are listed in
-signoff/pending; the datasheet is docs/datasheet.md.
+signoff/pending; the datasheet is doc/datasheet.md.
 
 ## Use
 
@@ -83,11 +83,11 @@ vector names, complex vectors as two columns) and benches/measure.py reads them 
 |---|---|---|---|
 | sp | .sp, 0.1 to 20 GHz in 50 MHz steps, both ranges | S21, S11, S22, step, K, delta, idd_ma, idd_lg_ma | sp_hg.dat, sp_lg.dat: S_1_1, S_2_1, S_1_2, S_2_2 |
 | noise | .noise, 3.1 to 4.8 GHz in 0.1 GHz steps | nf_hg_max_db, idd_ma | noise_hg.dat: inoise_spectrum |
-| op | .tran, 300 ns from a supply ramp, both ranges | power_hg_mw, idle_hg_uv, idle_lg_uv | none |
+| op | .tran, 1 us from a supply ramp, both ranges, read over the last 20 ns | power_hg_mw, idle_hg_uv, idle_lg_uv, idd_drift_pct, idd_drift_lg_pct | none |
 | tran | .tran, -40 dBm 4 GHz tone from the operating point | gain_hg_db | tran_hg.dat: v(rfout) |
-| loop | .ac from 1 kHz, Tian's probe between Rf and stage 2's gate | pm_hg_deg, pm_lg_deg, idd_ma, idd_lg_ma | loop_{hg,lg}_{v,i}.dat: v(loopx), i(vloop) |
+| loop | .ac from 1 kHz on jonra_core, Tian's probe between its pins fb and in2 | pm_hg_deg, pm_lg_deg, idd_ma, idd_lg_ma | loop_{hg,lg}_{v,i}.dat: v(loopx), i(vloop) |
 | p1db | .tran, low gain, 4 GHz tone stepped from -45 dBm in 1 dB steps of 2 ns | ip1db_lg_dbm | p1db_lg.dat: v(rfout) |
-| stage | .ac: M1's gate admittance; stage 2's input resistance in both ranges | ygate_re_min_ms, rin2_hg_ohm, rin2_lg_ohm, idd_ma | none |
+| stage | .ac on jonra_core: admittance into its rfin pin without Lg; stage 2's input resistance at its in2 pin in both ranges, ld held at AC ground | ygate_re_min_ms, rin2_hg_ohm, rin2_lg_ohm, idd_ma | none |
 | range_open | .sp with the RANGE pin open, then driven low | range_open_v and the sp figures | as sp |
 
 The noise figure takes the 50 ohm source resistor at 290 K, whatever the corner's temperature:
@@ -103,9 +103,14 @@ an error and no figure.
 |---|---|
 | cells/ | leaf blocks as xschem schematics: jonra_bias, jonra_stage1, jonra_stage2, jonra_buffer |
 | netlist/ | jonra_core (the leaves, decap), jonra_top (core and inductors), jonra_ind (inductor model) |
-| benches/ | ngspice benches, the bench fixture, and measure.py for what ngspice does not measure |
+| benches/ | ngspice benches, the bench fixture, measure.py for what ngspice does not measure, and crossings.toml (the sign-off configuration with the three crossing corners added) |
 | signoff/ | the locked limits, the configuration, and the pending list |
 | tests/ | tests of measure.py with their known-answer cases, and the planted faults |
 | scripts/ | datasheet plots and the switch-loss run |
-| docs/ | datasheet, design failures, a pointer to the design review |
-| doc/ | design review |
+| doc/ | datasheet with its curves, design failures, design review, corner crossings |
+
+The project has no script of its own for the kit's LU.b rule (every N+ area outside a well lies
+within 20 um of a substrate tie) or for its wide-line spacing rules. The sign-off's DRC runs the
+kit's full deck, which holds both, and the project's rules forbid a second checker of what the
+sign-off checks. The layout keeps both by construction: substrate ties every 15 um or closer, and
+0.6 um of space beside wide lines.

@@ -72,15 +72,18 @@ Worst means the worst of the four corners (tt; ss_hot: ss, 1.08 V, 125 C; ss_col
 | abs(delta), most from 0.1 to 20 GHz | 0.96 | 0.97 | ff_cold | below 1 | schematic |
 | stage-2 loop phase margin | 90 deg (HG), 61 deg (LG) | 60 deg (LG) | ss_cold | at least 45 deg | schematic |
 | low-gain input 1 dB compression at 4 GHz | -26.4 dBm | | | at least -20 dBm (stretch, tt) | schematic, missed |
-| supply power, high gain, at 300 ns after the supply ramp | 12.5 mW | | | at most 16 mW (tt) | schematic |
+| supply power, high gain, settled (1 us after the supply ramp) | 13.6 mW | | | at most 16 mW (tt) | schematic, op bench |
 | supply current at the settled operating point | 10.9 mA | 11.9 mA | ff_cold | | schematic |
-| idle output, 300 ns after the supply ramp | 3.9 uV | 7.2 uV | ss_cold | at most 100 uV | schematic |
+| idle output, 1 us after the supply ramp | 0.2 nV | 1.1 nV | ss_cold | at most 100 uV | schematic, op bench at tt and ss_cold |
 | area | | | | reported | not drawn yet |
 
-The power row is read, as the specification defines it, over the last 20 ns of a 300 ns run from a
-supply ramp. The bias settles with a time constant near 60 ns, set by the 10 kohm gate resistor and
-the 4.5 pF input DC block, so at 300 ns the supply current is still about 4 % below its settled value
-of 10.9 mA (13.0 mW at 1.2 V).
+The power and idle rows are read over the last 20 ns of a 1 us run from a supply ramp, once the bias
+has settled. M1's bias starts through the 10 kohm gate resistor and the 4.5 pF input DC block, so the
+supply current comes within 0.5 % of its final value 520 ns after the ramp at tt, 540 ns at ss_hot,
+660 ns at ss_cold and 500 ns at ff_cold. The op bench prints the change of the mean supply current
+between its last two 20 ns windows: 0.0006 % at tt and 0.004 % at ss_cold. At 300 ns the current was
+still 5 % low at tt and 13 % low at ss_cold, and the idle output then showed a few microvolts of that
+drift through the output DC block; settled, it is about a nanovolt or less.
 
 The settled supply current, 10.9 mA at tt, is above the specification's budget of about 7 mA and
 0.4 mA above the 10.5 mA that *JONRA architecture* (Budgets) allows where slow-hot gain needs it;

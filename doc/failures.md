@@ -14,8 +14,9 @@ rsil beside the plain 20 pF, which holds the lead's impedance peak near 5 ohm.
 
 With the damped decap in place, K still fell below 1 near 0.7 GHz. Stage 1's load inductor returns to
 vdd, so supply ripple reaches stage 2's input through the coupling capacitor, and stage 2 has its
-most gain below the band. The fix is a small coupling capacitor Cc1 (16 um square, about 0.4 pF),
-which high-passes the ripple and is tuned out by Ld in the band.
+most gain below the band. The fix is a small coupling capacitor Cc1 (13.2 um square, 0.26 pF from
+the kit's cap_cmim model at its typical corner), which high-passes the ripple and is tuned out by Ld
+in the band.
 
 ## Shared ground lead between the input and the output
 
@@ -29,7 +30,9 @@ is a separate ground pin, VSSRF, for Ls alone; the bench gives it its own 0.2 nH
 
 A first vcas near 0.7 V left M1 with about 0.27 V across it, close to triode: its output conductance
 was 10.6 mS, which wasted part of its signal current and raised the Miller load on its gate. vcas was
-raised so that M1 keeps about 0.4 V.
+raised: it now sits one resistor drop below vdd, 1.04 V at tt, and M1 keeps 0.38 V (v(lm_d) - v(ls)
+at the sp bench's operating point, tt), since M2's gate-source voltage is about 0.63 V with its body
+at vss.
 
 ## Estimated wire loads
 
@@ -48,6 +51,10 @@ cascode drain to M1's gate, which brought S11 to -8.4 dB or better at every corn
 ## Slow bias start-up
 
 The 10 kohm gate resistor and the 4.5 pF input DC block settle M1's bias with a time constant near
-60 ns. With 10 uA legs, M1 still carried 15 % less than its settled current at the end of a
-300 ns run. The vcas and vg3 legs now run at 25 uA, the gate resistor is at its least of 10 kohm,
-and the supply current at 300 ns is about 4 % below its settled value; the datasheet quotes both.
+90 ns at tt and 105 ns at ss_cold. With 10 uA legs, M1 still carried 15 % less than its settled
+current at the end of a 300 ns run. The vcas and vg3 legs now run at 25 uA and the gate resistor is
+at its least of 10 kohm, yet at 300 ns the supply current was still about 5 % low at tt and 13 % low
+at ss_cold, and the idle outputs read microvolts of the drift through the output DC block. The op
+bench now runs 1 us and reads at its end: the current is within 0.5 % of its final value 520 ns
+after the ramp at tt and 660 ns at ss_cold, and the bench prints the drift between its last two
+20 ns windows.
