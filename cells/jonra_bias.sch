@@ -74,7 +74,7 @@ C {lab_pin.sym} 720 -400 0 1 {name=l13 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 720 -240 0 1 {name=l14 sig_type=std_logic lab=pn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -480 0 0 {name=MR4
 l=0.3u
-w=2.25u
+w=1.95u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -82,7 +82,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1420 -530 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 -480 0 0 {name=l16 sig_type=std_logic lab=vb2}
-T {M4 replica, 1:53, same L} 1540 -550 0 0 0.25 0.25 {}
+T {M4 replica, 1:62, same L: 3 mA in stage 2} 1540 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=MN2
 l=1u
 w=50u
@@ -161,8 +161,8 @@ C {lab_pin.sym} 3120 -530 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3080 -480 0 0 {name=l32 sig_type=std_logic lab=pm}
 T {50 uA} 3240 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -160 0 0 {name=MR6
-l=0.3u
-w=3.9u
+l=0.2u
+w=2.37u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -170,7 +170,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3120 -110 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 -160 0 0 {name=l34 sig_type=std_logic lab=vb3}
-T {M6 replica, 1:44, same L} 3240 -230 0 0 0.25 0.25 {}
+T {M6 replica, 1:46, same L: 3 mA in the buffer} 3240 -230 0 0 0.25 0.25 {}
 C {lab_pin.sym} 3120 -320 0 1 {name=l35 sig_type=std_logic lab=vb3}
 C {sg13g2_pr/cap_cmim.sym} 3520 -160 0 0 {name=C6
 model=cap_cmim

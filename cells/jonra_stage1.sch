@@ -57,7 +57,8 @@ N 300 870 300 850 {lab=vg1}
 C {lab_pin.sym} 300 850 0 1 {name=l12_cin4 sig_type=std_logic lab=vg1}
 T {DC block, 4.5 pF in four 27.5 um units
 (30 um generator limit): large against the
-gate, so M1 sets the match; bottom plates on vg1} -60 170 0 0 0.3 0.3 {layer=8}
+gate, so M1 sets the match; bottom plates on vg1,
+which costs 0.02 dB less than rfin when drawn} -60 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 100 0 0 {name=M1
 l=0.13u
 w=420u
@@ -74,7 +75,7 @@ C {lab_pin.sym} 370 150 0 1 {name=l15 sig_type=std_logic lab=ls}
 N 370 100 460 100 {lab=vss}
 C {lab_pin.sym} 460 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {420 um: gate capacitance for an
-input Q near 1; 5.1 mA at tt from the mirror} 290 170 0 0 0.3 0.3 {layer=8}
+input Q near 1; 5.2 mA at tt from the mirror} 290 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 -200 0 0 {name=M2
 l=0.13u
 w=180u
@@ -104,20 +105,6 @@ N 0 -170 0 -150 {lab=vss}
 C {lab_pin.sym} 0 -150 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {cascode gate decoupling
 (bottom plate on vss)} -60 -130 0 0 0.3 0.3 {layer=8}
-C {sg13g2_pr/rppd.sym} 700 -200 2 0 {name=Rq
-w=1u
-l=30u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-N 700 -170 700 -150 {lab=ld}
-C {lab_pin.sym} 700 -150 0 1 {name=l23 sig_type=std_logic lab=ld}
-N 700 -230 700 -250 {lab=vdd}
-C {lab_pin.sym} 700 -250 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {de-Q across Ld, 7.9 kohm rppd: 30 squares,
-a few fF of body, no line at 4 GHz} 640 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 700 100 2 0 {name=Cc1
 model=cap_cmim
 w=13.2u
@@ -133,7 +120,7 @@ below the band (K near 0.9 GHz at ff_cold);
 tuned out by Ld} 640 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 1050 -200 2 0 {name=Rfb
 w=0.5u
-l=4u
+l=3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -143,8 +130,8 @@ N 1050 -170 1050 -150 {lab=fb1}
 C {lab_pin.sym} 1050 -150 0 1 {name=l61 sig_type=std_logic lab=fb1}
 N 1050 -230 1050 -250 {lab=ld}
 C {lab_pin.sym} 1050 -250 0 1 {name=l62 sig_type=std_logic lab=ld}
-T {R-C feedback, 2.2 kohm: real part
-for a wideband input match} 990 -130 0 0 0.3 0.3 {layer=8}
+T {R-C feedback, 1.7 kohm: real part for
+the match, S11 under -8 dB at ff_cold} 990 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1050 100 2 0 {name=Cfb
 model=cap_cmim
 w=30u
@@ -157,100 +144,3 @@ N 1050 70 1050 50 {lab=fb1}
 C {lab_pin.sym} 1050 50 0 1 {name=l64 sig_type=std_logic lab=fb1}
 T {feedback DC block, 1.35 pF: 30 ohm
 at 4 GHz, small beside Rfb} 990 170 0 0 0.3 0.3 {layer=8}
-T {wire loads: estimates, dropped from LVS (lvs_ignore=open)} -20 330 0 0 0.35 0.35 {layer=8}
-C {capa.sym} 0 420 0 0 {name=Cw1
-m=1
-value=10f
-lvs_ignore=open}
-N 0 390 0 370 {lab=rfin}
-C {lab_pin.sym} 0 370 0 1 {name=l27 sig_type=std_logic lab=rfin}
-N 0 450 0 470 {lab=vss}
-C {lab_pin.sym} 0 470 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {capa.sym} 110 420 0 0 {name=Cw2
-m=1
-value=10f
-lvs_ignore=open}
-N 110 390 110 370 {lab=vg1}
-C {lab_pin.sym} 110 370 0 1 {name=l29 sig_type=std_logic lab=vg1}
-N 110 450 110 470 {lab=vss}
-C {lab_pin.sym} 110 470 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {capa.sym} 220 420 0 0 {name=Cw3
-m=1
-value=10f
-lvs_ignore=open}
-N 220 390 220 370 {lab=vcas}
-C {lab_pin.sym} 220 370 0 1 {name=l31 sig_type=std_logic lab=vcas}
-N 220 450 220 470 {lab=vss}
-C {lab_pin.sym} 220 470 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {capa.sym} 330 420 0 0 {name=Cw4
-m=1
-value=10f
-lvs_ignore=open}
-N 330 390 330 370 {lab=ls}
-C {lab_pin.sym} 330 370 0 1 {name=l33 sig_type=std_logic lab=ls}
-N 330 450 330 470 {lab=vss}
-C {lab_pin.sym} 330 470 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {capa.sym} 440 420 0 0 {name=Cw5
-m=1
-value=10f
-lvs_ignore=open}
-N 440 390 440 370 {lab=lm_d}
-C {lab_pin.sym} 440 370 0 1 {name=l35 sig_type=std_logic lab=lm_d}
-N 440 450 440 470 {lab=vss}
-C {lab_pin.sym} 440 470 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {capa.sym} 550 420 0 0 {name=Cw6
-m=1
-value=10f
-lvs_ignore=open}
-N 550 390 550 370 {lab=lm_s}
-C {lab_pin.sym} 550 370 0 1 {name=l37 sig_type=std_logic lab=lm_s}
-N 550 450 550 470 {lab=vss}
-C {lab_pin.sym} 550 470 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {capa.sym} 660 420 0 0 {name=Cw7
-m=1
-value=10f
-lvs_ignore=open}
-N 660 390 660 370 {lab=ld}
-C {lab_pin.sym} 660 370 0 1 {name=l39 sig_type=std_logic lab=ld}
-N 660 450 660 470 {lab=vss}
-C {lab_pin.sym} 660 470 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {capa.sym} 770 420 0 0 {name=Cw8
-m=1
-value=10f
-lvs_ignore=open}
-N 770 390 770 370 {lab=out1}
-C {lab_pin.sym} 770 370 0 1 {name=l41 sig_type=std_logic lab=out1}
-N 770 450 770 470 {lab=vss}
-C {lab_pin.sym} 770 470 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {capa.sym} 880 420 0 0 {name=Cbp1
-m=1
-value=52f
-lvs_ignore=open}
-N 880 390 880 370 {lab=vg1}
-C {lab_pin.sym} 880 370 0 1 {name=l43 sig_type=std_logic lab=vg1}
-N 880 450 880 470 {lab=vss}
-C {lab_pin.sym} 880 470 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {capa.sym} 990 420 0 0 {name=Cbp2
-m=1
-value=4.3f
-lvs_ignore=open}
-N 990 390 990 370 {lab=ld}
-C {lab_pin.sym} 990 370 0 1 {name=l45 sig_type=std_logic lab=ld}
-N 990 450 990 470 {lab=vss}
-C {lab_pin.sym} 990 470 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {capa.sym} 1100 420 0 0 {name=Cw9
-m=1
-value=5f
-lvs_ignore=open}
-N 1100 390 1100 370 {lab=fb1}
-C {lab_pin.sym} 1100 370 0 1 {name=l70 sig_type=std_logic lab=fb1}
-N 1100 450 1100 470 {lab=vss}
-C {lab_pin.sym} 1100 470 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {capa.sym} 1210 420 0 0 {name=Cbp3
-m=1
-value=15f
-lvs_ignore=open}
-N 1210 390 1210 370 {lab=fb1}
-C {lab_pin.sym} 1210 370 0 1 {name=l72 sig_type=std_logic lab=fb1}
-N 1210 450 1210 470 {lab=vss}
-C {lab_pin.sym} 1210 470 0 1 {name=l73 sig_type=std_logic lab=vss}

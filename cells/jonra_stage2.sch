@@ -14,8 +14,8 @@ C {ipin.sym} -300 -230 0 0 {name=p5 sim_pinnumber=6 lab=vb2}
 C {ipin.sym} -300 -200 0 0 {name=p6 sim_pinnumber=7 lab=range}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3
 l=0.13u
-w=76u
-ng=8
+w=66.5u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -26,8 +26,8 @@ C {lab_pin.sym} -40 0 0 0 {name=l8 sig_type=std_logic lab=in2}
 N 20 30 20 50 {lab=vss}
 C {lab_pin.sym} 20 50 0 1 {name=l9 sig_type=std_logic lab=vss}
 N 20 0 20 30 {lab=vss}
-T {common source, 76 um at 2.6 mA,
-self-biased at one Vgs through Rf} -60 70 0 0 0.3 0.3 {layer=8}
+T {common source, 66.5 um at 3 mA: less gate
+capacitance on in2; one Vgs through Rf} -60 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M4
 l=0.3u
 w=120u
@@ -42,7 +42,7 @@ C {lab_pin.sym} -40 -250 0 0 {name=l11 sig_type=std_logic lab=vb2}
 N 20 -220 20 -200 {lab=out2}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 sig_type=std_logic lab=out2}
 N 20 -250 20 -280 {lab=vdd}
-T {current source 2.6 mA; 120 um stays
+T {current source 3 mA; 120 um stays
 saturated at 1.08 V, slow corner;
 vb2 decoupled to vdd in the bias} -60 -180 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 350 -250 0 0 {name=Rf
@@ -60,7 +60,7 @@ C {lab_pin.sym} 350 -200 0 1 {name=l14 sig_type=std_logic lab=fb}
 T {feedback 4.9 kohm, rppd: high-gain gain, and
 stage 2 input (330 ohm) that loads Ld} 290 -180 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rsil.sym} 350 0 0 0 {name=Rsh
-w=2u
+w=6u
 l=0.63u
 model=rsil
 body=vss
@@ -71,7 +71,7 @@ N 350 -30 350 -50 {lab=out2}
 C {lab_pin.sym} 350 -50 0 1 {name=l15 sig_type=std_logic lab=out2}
 N 350 30 350 50 {lab=sh1}
 C {lab_pin.sym} 350 50 0 1 {name=l16 sig_type=std_logic lab=sh1}
-T {low-gain shunt, 7 ohm with contacts:
+T {low-gain shunt, 2.5 ohm with contacts (6 um wide):
 out2 - Rsh - Csh (two 30 um units, 2.7 pF) - Msw - vss;
 sets the 12 dB step, stage 2 input change included} 290 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 350 200 0 0 {name=Csh1
@@ -96,8 +96,8 @@ N 0 1030 0 1050 {lab=sh2}
 C {lab_pin.sym} 0 1050 0 1 {name=l18_csh2 sig_type=std_logic lab=sh2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 400 0 0 {name=Msw
 l=0.13u
-w=60u
-ng=6
+w=70u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -108,9 +108,9 @@ C {lab_pin.sym} 310 400 0 0 {name=l20 sig_type=std_logic lab=rangeb}
 N 370 430 370 450 {lab=vss}
 C {lab_pin.sym} 370 450 0 1 {name=l21 sig_type=std_logic lab=vss}
 N 370 400 370 430 {lab=vss}
-T {60 um switch, source at vss: full gate
-drive; its off capacitance costs high
-gain 0.4 to 0.5 dB (make switch-loss)} 290 470 0 0 0.3 0.3 {layer=8}
+T {70 um switch, source at vss: full gate
+drive; its Ron centres the step over the
+corners (make switch-loss for its cost)} 290 470 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=Mpu
 l=10u
 w=0.15u
@@ -157,68 +157,3 @@ C {lab_pin.sym} 660 200 0 0 {name=l29 sig_type=std_logic lab=range}
 N 720 230 720 250 {lab=vss}
 C {lab_pin.sym} 720 250 0 1 {name=l30 sig_type=std_logic lab=vss}
 N 720 200 720 230 {lab=vss}
-T {wire loads: estimates, dropped from LVS (lvs_ignore=open)} -20 560 0 0 0.35 0.35 {layer=8}
-C {capa.sym} 0 650 0 0 {name=Cw1
-m=1
-value=10f
-lvs_ignore=open}
-N 0 620 0 600 {lab=in2}
-C {lab_pin.sym} 0 600 0 1 {name=l31 sig_type=std_logic lab=in2}
-N 0 680 0 700 {lab=vss}
-C {lab_pin.sym} 0 700 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {capa.sym} 110 650 0 0 {name=Cw2
-m=1
-value=10f
-lvs_ignore=open}
-N 110 620 110 600 {lab=out2}
-C {lab_pin.sym} 110 600 0 1 {name=l33 sig_type=std_logic lab=out2}
-N 110 680 110 700 {lab=vss}
-C {lab_pin.sym} 110 700 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {capa.sym} 220 650 0 0 {name=Cw3
-m=1
-value=10f
-lvs_ignore=open}
-N 220 620 220 600 {lab=vb2}
-C {lab_pin.sym} 220 600 0 1 {name=l35 sig_type=std_logic lab=vb2}
-N 220 680 220 700 {lab=vss}
-C {lab_pin.sym} 220 700 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {capa.sym} 330 650 0 0 {name=Cw4
-m=1
-value=10f
-lvs_ignore=open}
-N 330 620 330 600 {lab=range}
-C {lab_pin.sym} 330 600 0 1 {name=l37 sig_type=std_logic lab=range}
-N 330 680 330 700 {lab=vss}
-C {lab_pin.sym} 330 700 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {capa.sym} 440 650 0 0 {name=Cw5
-m=1
-value=5f
-lvs_ignore=open}
-N 440 620 440 600 {lab=sh1}
-C {lab_pin.sym} 440 600 0 1 {name=l39 sig_type=std_logic lab=sh1}
-N 440 680 440 700 {lab=vss}
-C {lab_pin.sym} 440 700 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {capa.sym} 550 650 0 0 {name=Cw6
-m=1
-value=5f
-lvs_ignore=open}
-N 550 620 550 600 {lab=sh2}
-C {lab_pin.sym} 550 600 0 1 {name=l41 sig_type=std_logic lab=sh2}
-N 550 680 550 700 {lab=vss}
-C {lab_pin.sym} 550 700 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {capa.sym} 660 650 0 0 {name=Cw7
-m=1
-value=5f
-lvs_ignore=open}
-N 660 620 660 600 {lab=rangeb}
-C {lab_pin.sym} 660 600 0 1 {name=l43 sig_type=std_logic lab=rangeb}
-N 660 680 660 700 {lab=vss}
-C {lab_pin.sym} 660 700 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {capa.sym} 770 650 0 0 {name=Cbp1
-m=1
-value=30f
-lvs_ignore=open}
-N 770 620 770 600 {lab=sh2}
-C {lab_pin.sym} 770 600 0 1 {name=l45 sig_type=std_logic lab=sh2}
-N 770 680 770 700 {lab=vss}
-C {lab_pin.sym} 770 700 0 1 {name=l46 sig_type=std_logic lab=vss}

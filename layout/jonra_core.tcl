@@ -9,7 +9,7 @@ set devices {
     XMP0   pmos  40     0.5   2   {pm pm vdd}
     XMNC   nmos  10     1     1   {pm iref pn}
     XMN1   nmos  10     1     1   {pn na vss}
-    XMR4   pmos  2.25   0.3   1   {vb2 vb2 vdd}
+    XMR4   pmos  1.95   0.3   1   {vb2 vb2 vdd}
     XMN2   nmos  50     1     5   {vb2 na vss}
     XC4    cap   30     30    1   {vdd vb2}
     XMP1   pmos  200    0.5   10  {nr1 pm vdd}
@@ -17,7 +17,7 @@ set devices {
     XR1    rppd  0.5    19.5  1   {nr1 vg1}
     XC1    cap   20     20    1   {nr1 vss}
     XMP2   pmos  200    0.5   10  {vb3 pm vdd}
-    XMR6   nmos  3.9    0.3   1   {vb3 vb3 vss}
+    XMR6   nmos  2.37   0.2   1   {vb3 vb3 vss}
     XC6    cap   30     30    1   {vb3 vss}
     XRC    rppd  0.5    11.2  1   {vdd vcas}
     XMN3   nmos  25     1     5   {vcas na vss}
@@ -28,23 +28,22 @@ set devices {
     XM1    nmos  420    0.13  42  {lm_d vg1 ls}
     XM2    nmos  180    0.13  18  {ld vcas lm_s}
     XCcas  cap   30     30    1   {vcas vss}
-    XRq    rppd  1      30    1   {ld vdd}
     XCc1   cap   13.2   13.2  1   {in2 ld}
-    XRfb   rppd  0.5    4     1   {fb1 ld}
+    XRfb   rppd  0.5    3     1   {fb1 ld}
     XCfb   cap   30     30    1   {vg1 fb1}
-    XM3    nmos  76     0.13  8   {out2 in2 vss}
+    XM3    nmos  66.5   0.13  7   {out2 in2 vss}
     XM4    pmos  120    0.3   12  {out2 vb2 vdd}
     XRf    rppd  0.5    9.1   1   {out2 fb}
-    XRsh   rsil  2      0.63  1   {out2 sh1}
+    XRsh   rsil  6      0.63  1   {out2 sh1}
     XCsh   cap   30     30    2   {sh1 sh2}
-    XMsw   nmos  60     0.13  6   {sh2 - vss}
+    XMsw   nmos  70     0.13  7   {sh2 - vss}
     XMpu   pmos  0.15   10    1   {range vss vdd}
     XMi1   pmos  4      0.13  1   {rangeb range vdd}
     XMi2   nmos  2      0.13  1   {rangeb range vss}
     XCc2   cap   27.6   27.6  1   {g5 out2}
     XRg5   rppd  0.5    20    1   {g5 vg3}
     XM5    nmos  90     0.13  9   {vdd g5 s5}
-    XM6    nmos  170    0.3   17  {s5 vb3 vss}
+    XM6    nmos  110    0.2   11  {s5 vb3 vss}
     XCout  cap   27.5   27.5  4   {s5 rfout}
     xcdec  cap   30     30    10  {vdd vss}
     xcdmp  cap   30     30    24  {vdd dmp}
@@ -54,7 +53,7 @@ set devices {
 # Rows, left to right: device and the gap before it (um). NAME/k is finger k of NAME alone;
 # the mirrors interleave their fingers about a common centre, with a tied-off dummy at each end
 set mos_row {
-    XR1 0  XM1 2  XRfb 3  XM2 3  XRq 3
+    XR1 0  XM1 2  XRfb 3  XM2 3
     XM3 3  XM4 5  XRf 5  XRsh 3  XM5 4  XRg5 3  XMsw 3  XM6 3
     XMi2 3  XMi1 5  XMpu 3
     XMN0C 4  XMNC 3
@@ -372,7 +371,8 @@ foreach {name gap} $mos_row {
         rppd - rsil {
             set l $length_of($name)
             set xc [expr {$x + 0.4 + $l / 2.0 + 0.6}]
-            set yc [expr {$y_base + 1.6}]
+            # Lift a wide resistor clear of the tap strip
+            set yc [expr {$y_base + max(1.6, $width_of($name) / 2.0 + 1.2)}]
             place cell_$name $name $xc $yc 90
             set t [expr {$l / 2.0 + 0.24}]
             if {$kind eq "rsil"} {set t [expr {$l / 2.0 + 0.2}]}

@@ -3,16 +3,19 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 export PDK=ihp-sg13g2
-# resistors on RF nodes: de-Q across Ld, stage 1 and stage 2 feedback, low-gain shunt, gate feeds
-resistors="XRq XRfb XRf XRsh XRg5 XR1"
+# the sign-off configuration (leaf schematics or the extracted core), and the runs' folder
+config=${1:-signoff/jonra.toml}
+out=${2:-build/split_resistors}
+# resistors on RF nodes, by their two nets: stage 1 and stage 2 feedback, low-gain shunt, gate feeds
+resistors="fb1:ld out2:fb out2:sh1 g5:vg3 nr1:vg1"
 for corner in ss_hot tt; do
   echo "== split resistors at $corner"
   # keep the run when a row misses: only its data files are read here
-  signoff sim signoff/jonra.toml sp --corner "$corner" --samples 0 --out "build/split_resistors/$corner" > /dev/null || true
-  run="build/split_resistors/$corner/spec/sp/$corner"
+  signoff sim "$config" sp --corner "$corner" --samples 0 --out "$out/$corner" > /dev/null || true
+  run="$out/$corner/spec/sp/$corner"
   test -s "$run/sp_hg.dat" || { echo "no sp run in $run"; exit 1; }
   for kind in split matched; do
-    copy="build/split_resistors/${corner}_$kind"
+    copy="$out/${corner}_$kind"
     rm -rf "$copy" && mkdir -p "$copy"
     cp "$run/run.sp" "$run/cells.spice" "$copy/"
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$copy/"
@@ -24,13 +27,19 @@ import re, sys
 path, kind, names = sys.argv[1], sys.argv[2], sys.argv[3:]
 # end resistance times width (ohm m) and sheet resistance (ohm), typical, from the kit's resistor models
 ends = {'rppd': (35e-6, 260.0), 'rsil': (4.5e-6, 7.0)}
+# net names as in the leaf (fb1) or flattened from the core (xs1_fb1)
+def local(net):
+    return re.sub(r'^x(s1|s2|buf|bias)_', '', net)
+pairs = {frozenset(n.split(':')): n for n in names}
 lines = open(path).read().split('\n')
 found = set()
 out = []
 for line in lines:
     t = line.split()
-    if t and t[0] in names:
+    key = frozenset((local(t[1]), local(t[2]))) if len(t) > 4 and t[4] in ends else None
+    if key in pairs:
         name, a, b, body, model = t[:5]
+        found.add(pairs[key])
         rest = [x for x in t[5:] if not x.startswith('l=')]
         length = next(x for x in t[5:] if x.startswith('l='))[2:]
         value, unit = re.match(r'([\d.]+)(\D*)', length).groups()
@@ -38,7 +47,6 @@ for line in lines:
         piece = float(value) * scale / 10
         if kind == 'matched':
             piece -= 18 * ends[model][0] / (10 * ends[model][1])
-        found.add(name)
         # keep lumped a resistor whose ends are most of it: it is too short to be a line
         if piece <= 0:
             print('%s kept lumped: shorter than its nine extra ends' % name)
@@ -59,8 +67,8 @@ EOF
   done
 
   lumped=$(python3 benches/measure.py sp --dir "$run" | grep -E '^(s21_hg_min|s11_hg_max)')
-  split=$(python3 benches/measure.py sp --dir "build/split_resistors/${corner}_split" | grep -E '^(s21_hg_min|s11_hg_max)')
-  matched=$(python3 benches/measure.py sp --dir "build/split_resistors/${corner}_matched" | grep -E '^(s21_hg_min|s11_hg_max)')
+  split=$(python3 benches/measure.py sp --dir "$out/${corner}_split" | grep -E '^(s21_hg_min|s11_hg_max)')
+  matched=$(python3 benches/measure.py sp --dir "$out/${corner}_matched" | grep -E '^(s21_hg_min|s11_hg_max)')
   echo "lumped:               $(echo $lumped)"
   echo "split, l/10:          $(echo $split)"
   echo "split, ends matched:  $(echo $matched)"
