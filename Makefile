@@ -9,7 +9,7 @@ BENCHES := sp noise op tran loop p1db stage range_open
 PYTHON ?= python3
 PYTEST_ARGS ?=
 
-.PHONY: all netlist layout sim corners crossings plots switch-loss test test-measure signoff clean
+.PHONY: all netlist layout sim corners crossings plots headroom switch-loss test test-measure signoff clean
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -44,13 +44,13 @@ layout.write(sys.argv[1])
 endef
 export EXTBLOCK
 
-# simulation netlists keep the estimated wire loads
+# simulation netlists of the leaves, for runs on the schematic
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -q '^.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-# LVS netlists drop the wire loads (lvs_ignore)
+# LVS netlists, with anything marked lvs_ignore left out
 build/lvs/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' -o $(@D) -N $(@F) $<
@@ -89,12 +89,24 @@ crossings: netlist
 	@cat build/crossings/summary.txt
 
 # datasheet curves (needs matplotlib)
-plots: netlist
+# signoff sim exits 1 when a row misses at the corner asked, so each run is kept and its data checked
+plots: netlist layout
 	@for bench in sp noise; do for corner in $(CORNERS); do \
 	  signoff sim signoff/jonra.toml $$bench --corner $$corner --samples 0 \
-	    --out build/signoff/$${bench}_$$corner > /dev/null || exit 1; \
+	    --out build/signoff/$${bench}_$$corner > /dev/null; \
+	  ls build/signoff/$${bench}_$$corner/spec/$$bench/$$corner/*.dat > /dev/null || exit 1; \
 	done; done
 	$(PYTHON) scripts/plots.py
+	$${PYTHON_EXE:-python3} scripts/layout_plot.py build/gds/jonra_core.gds doc/layout.png
+
+# Vds over saturation of every MOS at the slow corners, from the schematic's operating point
+headroom: netlist
+	@for corner in ss_hot ss_cold; do \
+	  echo "== headroom at $$corner"; \
+	  signoff sim signoff/jonra.toml sp --corner $$corner --schematic --samples 0 \
+	    --out build/headroom/$$corner > /dev/null; \
+	  $(PYTHON) scripts/headroom.py build/headroom/$$corner/spec/sp/$$corner || exit 1; \
+	done
 
 # high-gain loss to the low-gain switch's off capacitance (design review R4)
 switch-loss: netlist

@@ -1,16 +1,14 @@
 * JONRA stage-2 feedback loop, Tian's probe between the core's fb and in2 pins
 .include ../netlist/jonra_ind.spice
 .include ../netlist/jonra_core.spice
+.include ../netlist/jonra_top.spice
 .include fixture.spice
 
 * core with its loop opened at its pins: loopx on fb, loopy on in2
 xdut vdd vss iref range core_rfin ls lm_d lm_s ld loopy loopx rfout jonra_core
 
-* off-core inductors, the same values as jonra_top's
-xlg rfin core_rfin jonra_ind l=1.7n
-xls ls vssrf jonra_ind l=0.825n
-xlm lm_d lm_s jonra_ind l=1.0n
-xld ld vdd jonra_ind l=6.3n
+* off-core inductors, as jonra_top places them
+xind rfin core_rfin ls vssrf lm_d lm_s ld vdd jonra_inductors
 
 .param rng=1
 vdd vdd_src 0 {vdd}

@@ -1,15 +1,15 @@
 * JONRA stage checks: M1's gate admittance at the core's rfin pin, stage 2's input resistance
 .include ../netlist/jonra_ind.spice
 .include ../netlist/jonra_core.spice
+.include ../netlist/jonra_top.spice
 .include fixture.spice
 
 * core with stage 2's feedback joined to its input beside the core, as jonra_top joins them
 xdut vdd vss iref range core_rfin ls lm_d lm_s ld in2 in2 rfout jonra_core
 
-* off-core inductors but Lg, the same values as jonra_top's
-xls ls vssrf jonra_ind l=0.825n
-xlm lm_d lm_s jonra_ind l=1.0n
-xld ld vdd jonra_ind l=6.3n
+* off-core inductors, as jonra_top places them; Lg's outer end is left open
+xind lg_open core_rfin ls vssrf lm_d lm_s ld vdd jonra_inductors
+rlgopen lg_open 0 1g
 
 .param rng=1
 vdd vdd_src 0 {vdd}

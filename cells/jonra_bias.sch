@@ -73,8 +73,8 @@ T {10 uA into the master} 840 -230 0 0 0.25 0.25 {}
 C {lab_pin.sym} 720 -400 0 1 {name=l13 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 720 -240 0 1 {name=l14 sig_type=std_logic lab=pn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -480 0 0 {name=MR4
-l=0.3u
-w=1.95u
+l=0.2u
+w=2.1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -82,7 +82,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1420 -530 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 -480 0 0 {name=l16 sig_type=std_logic lab=vb2}
-T {M4 replica, 1:62, same L: 3 mA in stage 2} 1540 -550 0 0 0.25 0.25 {}
+T {M4 replica, 1:57, same L: 3 mA in stage 2} 1540 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=MN2
 l=1u
 w=50u
@@ -210,7 +210,7 @@ N 3820 -130 3820 -110 {lab=vss}
 T {25 uA sink, half of MN0} 3940 -230 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 4520 -420 0 0 {name=RG
 w=0.5u
-l=12.8u
+l=9u
 model=rppd
 body=vss
 spiceprefix=X
@@ -219,8 +219,8 @@ m=1
 }
 C {lab_pin.sym} 4520 -450 0 1 {name=l_rg_a sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4520 -390 0 1 {name=l_rg_b sig_type=std_logic lab=vg3}
-T {vg3 0.17 V below vdd (6.8 kohm):
-the tail Vds with M5 Vgs} 4640 -470 0 0 0.25 0.25 {}
+T {vg3 0.12 V below vdd (4.8 kohm):
+sets the tail's Vds with M5's Vgs, 75 mV over saturation at the slow corners} 4640 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -160 0 0 {name=MN4
 l=1u
 w=25u

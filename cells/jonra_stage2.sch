@@ -29,7 +29,7 @@ N 20 0 20 30 {lab=vss}
 T {common source, 66.5 um at 3 mA: less gate
 capacitance on in2; one Vgs through Rf} -60 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M4
-l=0.3u
+l=0.2u
 w=120u
 ng=12
 m=1
@@ -42,8 +42,8 @@ C {lab_pin.sym} -40 -250 0 0 {name=l11 sig_type=std_logic lab=vb2}
 N 20 -220 20 -200 {lab=out2}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 sig_type=std_logic lab=out2}
 N 20 -250 20 -280 {lab=vdd}
-T {current source 3 mA; 120 um stays
-saturated at 1.08 V, slow corner;
+T {current source 3 mA; 0.2 um long for
+80 mV over saturation at ss_hot, 1.08 V;
 vb2 decoupled to vdd in the bias} -60 -180 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 350 -250 0 0 {name=Rf
 w=0.5u

@@ -9,7 +9,7 @@ set devices {
     XMP0   pmos  40     0.5   2   {pm pm vdd}
     XMNC   nmos  10     1     1   {pm iref pn}
     XMN1   nmos  10     1     1   {pn na vss}
-    XMR4   pmos  1.95   0.3   1   {vb2 vb2 vdd}
+    XMR4   pmos  2.1    0.2   1   {vb2 vb2 vdd}
     XMN2   nmos  50     1     5   {vb2 na vss}
     XC4    cap   30     30    1   {vdd vb2}
     XMP1   pmos  200    0.5   10  {nr1 pm vdd}
@@ -21,7 +21,7 @@ set devices {
     XC6    cap   30     30    1   {vb3 vss}
     XRC    rppd  0.5    11.2  1   {vdd vcas}
     XMN3   nmos  25     1     5   {vcas na vss}
-    XRG    rppd  0.5    12.8  1   {vdd vg3}
+    XRG    rppd  0.5    9     1   {vdd vg3}
     XMN4   nmos  25     1     5   {vg3 na vss}
     XC5    cap   20     20    1   {vg3 vss}
     XCin   cap   27.5   27.5  4   {rfin vg1}
@@ -32,7 +32,7 @@ set devices {
     XRfb   rppd  0.5    3     1   {fb1 ld}
     XCfb   cap   30     30    1   {vg1 fb1}
     XM3    nmos  66.5   0.13  7   {out2 in2 vss}
-    XM4    pmos  120    0.3   12  {out2 vb2 vdd}
+    XM4    pmos  120    0.2   12  {out2 vb2 vdd}
     XRf    rppd  0.5    9.1   1   {out2 fb}
     XRsh   rsil  6      0.63  1   {out2 sh1}
     XCsh   cap   30     30    2   {sh1 sh2}

@@ -3,7 +3,11 @@
 .subckt jonra_top rfin_pin rfout vdd vss vssrf iref range
 * stage 2's feedback joined to its input
 xcore vdd vss iref range rfin ls lm_d lm_s ld in2 in2 rfout jonra_core
+xind rfin_pin rfin ls vssrf lm_d lm_s ld vdd jonra_inductors
+.ends jonra_top
 
+* The four off-core inductors, also placed by the benches that open the core's loop
+.subckt jonra_inductors rfin_pin rfin ls vssrf lm_d lm_s ld vdd
 * gate inductor: with Ls and M1's gate capacitance, the input resonance; short, to lift 4.8 GHz
 xlg rfin_pin rfin jonra_ind l=1.8n
 * source degeneration: Re Zin toward 50 ohm, the VSSRF lead adds about 0.2 nH
@@ -12,4 +16,4 @@ xls ls vssrf jonra_ind l=0.775n
 xlm lm_d lm_s jonra_ind l=1.0n
 * stage-1 load, tuned against Cc1, stage 2's input and the drawn ld wiring; its own loss de-Qs it
 xld ld vdd jonra_ind l=6.3n
-.ends jonra_top
+.ends jonra_inductors

@@ -488,23 +488,3 @@ def test_folder_from_environment(tmp_path):
     run = run_measure(None, "tran")
     assert run.returncode != 0 and run.stdout == ""
 
-
-# benches on the core alone
-
-def inductors(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        words = line.lower().split()
-        if len(words) == 5 and words[0].startswith("xl") and words[3] == "jonra_ind":
-            values[words[0]] = words[4]
-    return values
-
-
-# loop and stage place the off-core inductors themselves, with jonra_top's values
-@pytest.mark.parametrize("deck", ["loop.spice", "stage.spice"])
-def test_core_bench_inductors_match_top(deck):
-    top = inductors(ROOT / "netlist" / "jonra_top.spice")
-    bench = inductors(ROOT / "benches" / deck)
-    assert len(top) == 4 and len(bench) >= 3
-    for name, value in bench.items():
-        assert value == top.get(name), f"{deck}: {name} is {value}, jonra_top's is {top.get(name)}"
