@@ -116,10 +116,15 @@ test-measure:
 	@mkdir -p build
 	$(PYTHON) -m pytest -v $(PYTEST_ARGS) tests
 
-signoff: netlist
-	signoff run signoff/jonra.toml
+# every configuration in signoff/, each to the end, failing if any fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: netlist layout
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
-test: netlist test-measure signoff
+test: netlist layout test-measure signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 

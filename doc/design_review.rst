@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed once before any circuit existed, by hand estimates from the kit's model files,
 and the cases below were found. A second set of cases came from a later reading of the plan. The
-first cut was then built and simulated, which turned up the cases marked *simulation*. Each row names
-the test or run that answers the case and what that run showed. Figures are from the schematic with
-estimated wire loads unless a row says otherwise; the runs are listed in the README's results table.
+first cut was then built and simulated, which turned up the cases found by simulation, and a second
+round read the first cut before the core was drawn (D1 to D7). Each row names the test or run that
+answers the case and what that run showed. Figures are from the sign-off run on the extracted core,
+`signoff run signoff/jonra.toml` at the four locked corners, unless a row says otherwise.
 
 Cases from the plan review
 --------------------------
@@ -31,8 +32,9 @@ Cases from the plan review
        its gate negative.
      - high
      - Lm kept small (series peaking above the band).
-     - Project row gate_conductance (stage bench): least real part of the gate admittance from 0.1
-       to 20 GHz, 0.23 mS or more at every corner; rows k_hg and idle_hg.
+     - Project row gate_conductance of signoff/jonra_core.toml (stage bench on the drawn core's
+       rfin pin): least real part of the admittance from 0.1 to 20 GHz, 0.35 mS or more at every
+       corner (least at ff_cold); rows k_hg and idle_hg.
    * - R3
      - A low-gain switch at stage 2's output level has too little gate drive at ss_cold.
      - high
@@ -42,28 +44,31 @@ Cases from the plan review
      - A switch sized by Ron alone loads high gain with its off capacitance.
      - medium
      - Switch sized against the high-gain loss; its Ron is part of the shunt.
-     - `make switch-loss`: the off switch costs high gain 0.55 dB (ss_hot) and 0.44 dB (ff_cold) at
-       the band's least point, and 0.78 and 0.72 dB at 4 GHz; 0.05 dB over the plan's 0.5 dB at
-       ss_hot (listed in signoff/pending). Rows gain_step and s21_hg hold at every corner.
+     - `make switch-loss` on the extracted core: the off switch costs high gain 0.48 dB (ss_hot) and
+       0.37 dB (ff_cold) at the band's least point, within the plan's 0.5 dB, and 0.63 and 0.55 dB
+       at 4 GHz. Rows gain_step and s21_hg hold at
+       every corner.
    * - R5
      - Stage 2's input resistance changes with range and moves stage 1's gain.
      - medium
      - The step is set on the whole chain: the shunt is sized for 12 dB at 4 GHz with the change
        of stage 2's input resistance included.
-     - Row gain_step at every corner (10.9 to 11.5 dB); the stage bench prints stage 2's input
-       resistance, 340 to 510 ohm in high gain and 1390 to 1790 ohm in low gain.
+     - Row gain_step at every corner (11.8 to 12.3 dB, extracted). The stage bench prints stage 2's
+       input resistance, 342 ohm in high gain and 1522 ohm in low gain at ff_cold, so the +-20 %
+       of the plan does not hold; the step is set on the whole chain instead.
    * - R6
      - Gain budget 6 dB short at slow-hot.
      - high
-     - S21 budgeted as 2 Vout / Vemf at ss_hot; stage 2 fed from a PMOS current source; about
-       11 mA in all.
-     - Rows s21_hg (13.4 dB least, ss_hot), s21_hg_mismatch (14.7 dB least) and function
-       (15.0 dB least).
+     - S21 budgeted as 2 Vout / Vemf at ss_hot; stage 2 fed from a PMOS current source; 11.4 mA
+       in all at tt.
+     - Rows s21_hg (14.4 dB least, ss_hot), s21_hg_mismatch (15.6 dB least of 30 samples) and
+       function (15.8 dB least).
    * - R7
      - Corners that pair passives to offset the transistors hide both extremes.
      - medium
      - Locked corners pair them the worse way; the usual pairings are crossing runs.
-     - The locked corners. Crossing runs are not made yet (listed in signoff/pending).
+     - The locked corners, and `make crossings` (ss 125 C res wcs, ff -40 C res bcs, ff 1.08 V
+       125 C) on the extracted core, recorded in *Corner crossings*; see D6.
    * - R8
      - No row could fail on an oscillation, and a lost operating point goes unseen.
      - high
@@ -72,7 +77,8 @@ Cases from the plan review
    * - R9
      - Ideal supply and ground hide a loop through the supply.
      - high
-     - Bench leads as planned, and a damped on-core decap (20 pF plus 40 pF through 4 ohm).
+     - Bench leads as planned, and a damped on-core decap (13.5 pF plus 32 pF through 4 ohm, in
+       30 um units).
      - All benches include the fixture; rows k_*, delta_* and idle_*. See also S1 and S2 below.
    * - R10
      - A 2 mA follower clips the low-gain compression point.
@@ -90,12 +96,12 @@ Cases from the plan review
      - medium
      - Long-channel PMOS pull-up: an open pin selects high gain.
      - Project row range_open (range_open bench): with the pin open, high-gain S21 is the driven
-       pin's at every corner (13.4 dB least, at ss_hot).
+       pin's at every corner (14.5 dB least, at ss_hot).
    * - R13
      - Noise margin smaller than planned at 125 C.
      - low
      - None needed.
-     - Row nf_hg: 3.5 dB at ss_hot, 1.5 dB under the limit.
+     - Row nf_hg: 3.0 dB at ss_hot, 2.0 dB under the limit.
    * - R14
      - Transient gain must divide by the available power.
      - medium
@@ -163,5 +169,75 @@ Cases found by simulation
    * - S3
      - Stage 2's feedback resistor inside the leaf cell left no place for a loop probe.
      - medium
-     - The feedback resistor's far end is a port of stage 2 (fb), joined to in2 in the core.
-     - Loop bench (benches/loop.spice) breaks the loop there.
+     - The feedback resistor's far end is a port of stage 2 (fb) and a pin of the core, joined to
+       in2 in jonra_top (see D5).
+     - Loop bench (benches/loop.spice) breaks the loop there, on the extracted core.
+
+Cases from the review of the first cut
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - D1
+     - Rq, a 2 um x 720 um rsil of 2.5 kohm across Ld, is a distributed RC line at 4 GHz: split
+       into 20 segments, ss_hot S21 falls from 13.4 to 12.2 dB, and the extraction keeps one device.
+     - high
+     - Rq left out, Ld and Lg retuned, Rfb shortened; no resistor on an RF node is long enough to
+       act as a line.
+     - `scripts/split_resistors.sh` on the extracted core, every resistor on an RF node in ten
+       segments shortened by their extra contact ends: S21 within 0.03 dB and S11 within 0.09 dB
+       of the lumped run at ss_hot and tt. Plain l/10 pieces move S11 by 2 dB through the nine
+       extra pairs of contact resistance, not through any line effect (S21 within 0.02 dB).
+       Rows s21_hg and s11_hg.
+   * - D2
+     - Too little gain margin for the drawn wiring: 15 fF more on each of ld, out1 and out2 fails
+       s21_hg at ss_hot, and 4.8 GHz sits on a -2.8 dB/GHz slope.
+     - high
+     - The chain was re-centred on the extracted core itself: inductors retuned for the extracted
+       loads, Rq out, M3 and M6 smaller, stage 2 and the buffer near 3 mA.
+     - Rows s21_hg (14.4 dB least, ss_hot, 1.4 dB over the limit) and gain_step (11.8 to 12.3 dB)
+       on the extracted core; the loss of each row from schematic to extracted is in the datasheet.
+   * - D3
+     - 10.9 mA at tt, 55 % over the specification's budget of about 7 mA, and no row holds it.
+     - medium
+     - Gain found without current where it could be: the buffer first went down to 2.7 mA; the
+       drawn core's loss then took stage 2 and the buffer back to about 3 mA each.
+     - Project row supply_current_tt (sp bench, at most 11.5 mA): 11.4 mA. The miss against about
+       7 mA stays open as current_budget in signoff/pending, with its analysis.
+   * - D4
+     - The MIM capacitors cannot be drawn as the schematic had them: the decap units break MIM.g,
+       and Magic's cap_cmim generator takes at most 30 um a side.
+     - high
+     - Every cap_cmim is at most 30 um a side, as repeated instances with no m=, in the schematic
+       and the layout alike; the decap is 34 units (13.5 pF plain, 32 pF damped).
+     - drc and lvs of signoff/jonra_core.toml: no DRC error, LVS match.
+   * - D5
+     - The loop and stage benches rebuilt the core from its leaves, so they could not run on a flat
+       extracted core.
+     - high
+     - fb and in2 are pins of the core, joined in jonra_top; the loop bench probes between them, the
+       stage bench reads the admittance at the core's rfin pin; benches/open.spice is retired.
+     - Rows loop_pm_hg and loop_pm_lg (89.3 and 60.1 degrees least) on the extracted core, and
+       gate_conductance of signoff/jonra_core.toml (0.35 mS least, ff_cold).
+   * - D6
+     - Two crossings sat within 0.4 dB of a limit: ff, 1.08 V, 125 C gave S21 13.10 dB; ss, 125 C,
+       res wcs gave a step of 10.35 dB.
+     - medium
+     - Kept as project rows through `at` on the ff_cold and ss_cold corners.
+     - Rows s21_hg_ff_low_hot (14.5 dB) and gain_step_ss_hot_wcs (11.7 dB) on the extracted core;
+       `make crossings`, recorded in *Corner crossings*.
+   * - D7
+     - M1's gate resistance is in no netlist: 42 fingers of 10 um contacted at one end give about
+       4 ohm, about 0.3 dB of noise figure against a 50 ohm source.
+     - low
+     - M1's gates are contacted at both ends in the layout, which cuts the finger resistance to a
+       quarter, about 1 ohm, or less than 0.1 dB of noise figure. The estimate is stated in the
+       datasheet; capacitance-only extraction still adds none.
+     - Row nf_hg on the extracted core: 3.0 dB at ss_hot, which does not include the estimate.

@@ -1,7 +1,7 @@
 """Datasheet plots
 
 Draws the datasheet's curves from the run folders that `make plots` leaves under
-build/signoff (schematic runs of the sp and noise benches at each corner), and writes
+build/signoff (runs of the sp and noise benches on the extracted core at each corner), and writes
 doc/s_parameters.png, doc/noise_figure.png and doc/stability.png.
 """
 
@@ -54,7 +54,7 @@ def plot_s_parameters(path):
     axis.set_ylabel("dB")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2, loc="lower right")
-    axis.set_title("JONRA S-parameters, schematic (sp bench)", fontsize=9)
+    axis.set_title("JONRA S-parameters, extracted core (sp bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
 
@@ -73,7 +73,7 @@ def plot_noise_figure(path):
     axis.set_ylim(0, 6)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("High-gain noise figure from .noise, schematic (noise bench)", fontsize=9)
+    axis.set_title("High-gain noise figure from .noise, extracted core (noise bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
 
@@ -90,7 +90,7 @@ def plot_stability(path):
     axis.set_ylabel("Rollett K")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
-    axis.set_title("Stability factor, schematic (sp bench)", fontsize=9)
+    axis.set_title("Stability factor, extracted core (sp bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
 

@@ -10,53 +10,64 @@ lumped models with a Q of 10 at 4 GHz, outside the core.
 
 ```
                off-core lumped inductors (Q = 10 at 4 GHz), in netlist/jonra_top.spice
-               Lg 3.0 nH      Ls 1.25 nH            Lm 0.52 nH             Ld 4.8 nH
+               Lg 1.8 nH      Ls 0.775 nH           Lm 1.0 nH              Ld 6.3 nH
 RFIN --[Lg]--rfin|      ls|--[Ls]--VSSRF   lm_d|--[Lm]--|lm_s        ld|--[Ld]--VDD
             +----------------------------- jonra_core -------------------------------------+
- rfin --Cin--+-- M1 --lm_d       lm_s-- M2 --ld --Cc1-- stage 2 --out2--Cc2-- follower --Cout-- RFOUT
-             |    ^   source: ls        gate: vcas       Rf (fb to in2), PMOS load
+ rfin --Cin--+-- M1 --lm_d       lm_s-- M2 --ld --Cc1-- in2 -- stage 2 --out2--Cc2-- follower --Cout-- RFOUT
+             |    ^   source: ls        gate: vcas       Rf (out2 to fb), PMOS load; fb joined to in2 in jonra_top
              |    +--- Rfb + Cfb <--- ld (R-C feedback)  low-gain shunt: rsil - cap_cmim - NMOS switch
-   jonra_bias: IREF -> mirrors -> M1 replica -> 10 kohm -> M1 gate; vcas; vb2 (stage-2 load); vb3, vg3 (buffer)
-   RANGE (weak pull-up: open = high gain) -> inverter -> shunt switch; vdd-vss decap 20 pF + 40 pF damped
+   jonra_bias: IREF -> mirrors -> M1 replica -> 10 kohm -> M1 gate; vcas, vg3 one resistor below vdd; vb2, vb3
+   RANGE (weak pull-up: open = high gain) -> inverter -> shunt switch; vdd-vss decap 13.5 pF + 32 pF damped
 ```
+
+The core is drawn in Magic by layout/jonra_core.tcl from the kit's device generators, 834 x 121 um,
+and every bench simulates its extracted netlist (capacitance only). JONRA has no clocked or
+synthesised logic: the RANGE inverter is two transistors inside the core, so there is no OpenROAD
+flow, logic bench or logic fault.
 
 ## Results
 
-From the sign-off run of this revision, `signoff run signoff/jonra.toml` (verdict SIGNOFF OPEN), on
-the schematic netlists with estimated wire loads: no layout is drawn yet, so no figure is extracted,
-and the model does not exist yet. Worst is the worst of the corners tt, ss_hot, ss_cold and ff_cold;
-the mismatch row is 30 fixed-seed samples at ss_hot.
+From the sign-off run of this revision, `signoff run signoff/jonra.toml` (verdict SIGNOFF OPEN, on
+the extracted core) and `signoff run signoff/jonra_core.toml` (SIGNOFF PASS: DRC, LVS, extraction,
+area and M1's gate conductance). Worst is the worst of the corners tt, ss_hot, ss_cold and ff_cold;
+the mismatch row is 30 fixed-seed samples at ss_hot. The schematic column is the same row from
+`signoff sim signoff/jonra.toml ... --schematic`, on the leaf schematics with no wire load: the chain
+is centred on the extracted core, so the bare schematic runs high. The model does not exist yet.
 
-| row | limit | worst | at | source |
+| row | limit | worst, extracted | at | schematic |
 |---|---|---|---|---|
-| s21_hg: high-gain S21, least over the band | at least 13 dB | 13.4 dB | ss_hot | schematic |
-| nf_hg: high-gain noise figure from .noise | at most 5 dB | 3.5 dB | ss_hot | schematic |
-| s11_hg: high-gain S11 | at most -7 dB | -8.4 dB | ff_cold | schematic |
-| s11_lg: low-gain S11 | at most -7 dB | -10.0 dB | ff_cold | schematic |
-| gain_step: step at 4 GHz | 10 to 14 dB | 10.9 to 11.5 dB | ss_hot, ss_cold | schematic |
-| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 14.7 dB | ss_hot | schematic |
-| power_hg: supply power, high gain | at most 16 mW | 12.5 mW | tt | schematic |
-| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.64, 3.90 | ff_cold | schematic |
-| delta_hg, delta_lg | below 1 | 0.97 | ff_cold | schematic |
-| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB | 17.3 dB | tt | schematic |
-| function: the same at every corner | at least 13 dB | 15.0 dB | ss_hot | schematic |
-| loop_pm_hg, loop_pm_lg: stage-2 loop | at least 45 deg | 89.8, 60.1 deg | ss_cold | schematic |
-| idle_hg, idle_lg: output with no input | at most 100 uV | 7.2 uV | ss_cold | schematic |
+| s21_hg: high-gain S21, least over the band | at least 13 dB | 14.4 dB | ss_hot | 18.2 dB |
+| nf_hg: high-gain noise figure from .noise | at most 5 dB | 3.0 dB | ss_hot | 2.9 dB |
+| s11_hg: high-gain S11 | at most -7 dB | -8.4 dB | ff_cold | -8.4 dB |
+| s11_lg: low-gain S11 | at most -7 dB | -8.6 dB | ff_cold | -7.2 dB |
+| gain_step: step at 4 GHz | 10 to 14 dB | 11.8 to 12.3 dB | ff_cold, tt | 15.2 to 16.0 dB (missed) |
+| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.6 dB | ss_hot | 18.7 dB |
+| power_hg: supply power, high gain | at most 16 mW | 13.7 mW | tt | 13.7 mW |
+| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.34, 3.23 | ff_cold | 1.25, 2.69 |
+| delta_hg, delta_lg | below 1 | 0.948 | ff_cold | 0.946 |
+| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB | 18.1 dB | tt | 21.7 dB |
+| function: the same at every corner | at least 13 dB | 15.8 dB | ss_hot | 19.0 dB |
+| loop_pm_hg, loop_pm_lg: stage-2 loop | at least 45 deg | 89.3, 60.1 deg | tt | 92.8, 58.5 deg |
+| idle_hg, idle_lg: output with no input, settled | at most 100 uV | 0.0013 uV | ss_cold | 0.0011 uV |
 | model_s21_hg, model_s21_lg | at most 1 dB | not built | | pending |
-| p1db_lg (stretch): low-gain input P1dB | at least -20 dBm | -26.4 dBm, missed | tt | schematic |
-| s22_hg (stretch): high-gain S22 | at most -10 dB | -10.8 dB | tt | schematic |
+| p1db_lg (stretch): low-gain input P1dB | at least -20 dBm | -27.9 dBm, missed | tt | -28.0 dBm |
+| s22_hg (stretch): high-gain S22 | at most -10 dB | -10.3 dB | tt | -13.0 dB |
 | range_settle (stretch, later work) | at most 993.6 ns | not built | | pending |
 
-The project's own rows from the design review, in the same run: the least real part of M1's gate
-admittance is 0.23 mS (ff_cold, above 0); the supply current at the sp operating point stays between
-10.0 and 11.9 mA; high-gain S21 with the RANGE pin open is 13.4 dB at ss_hot. The planted RANGE
-polarity fault is caught by function_tt (5.97 dB against 13). Open items are listed in
-signoff/pending; the datasheet is doc/datasheet.md.
+The project's own rows, in the same runs, all extracted: the least real part of the admittance into
+the core's rfin pin is 0.35 mS (ff_cold, above 0); the supply current at the sp operating point
+stays between 9.6 and 12.7 mA, and is 11.4 mA at tt against the project's 11.5 mA; high-gain S21 with
+the RANGE pin open is 14.5 dB at ss_hot; the crossing rows give 14.5 dB of S21 at ff, 1.08 V,
+125 C and an 11.7 dB step at ss, 125 C, res wcs. The core's area is 101,272 um2. The planted RANGE
+polarity fault, made alike in the schematic and the layout script, is caught by function_tt
+(5.93 dB against 13), and the planted layout fault by LVS. Open items are listed in signoff/pending;
+the datasheet is doc/datasheet.md.
 
 ## Use
 
-You need ngspice 45, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest
-(matplotlib for `make plots`), and `signoff`, the project's sign-off command. Only a last line of
+You need ngspice 45, xschem, Magic, KLayout with its Python module (`PYTHON_EXE`), the IHP SG13G2
+kit under `PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for `make plots`), and `signoff`,
+the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failing item is on the
 pending list.
 
@@ -68,8 +79,11 @@ Run the tests, the measurement tests and the whole sign-off, as CI does:
 
     make test
 
-Other targets: `make corners` (every bench at every corner), `make plots` (the datasheet's curves),
-`make switch-loss` (high-gain loss to the low-gain switch, at ss_hot and ff_cold).
+Other targets: `make layout` (build/gds/jonra_core.gds from the Magic script), `make corners` (every
+bench at every corner), `make crossings` (sp, noise and op at the three corner crossings),
+`make headroom` (Vds over saturation of every MOS at the slow corners), `make plots` (the
+datasheet's curves and the layout plot), `make switch-loss` (high-gain loss to the low-gain switch,
+at ss_hot and ff_cold).
 
 ## Benches
 
@@ -103,14 +117,17 @@ an error and no figure.
 |---|---|
 | cells/ | leaf blocks as xschem schematics: jonra_bias, jonra_stage1, jonra_stage2, jonra_buffer |
 | netlist/ | jonra_core (the leaves, decap), jonra_top (core and inductors), jonra_ind (inductor model) |
+| layout/ | jonra_core.tcl, the Magic script that draws the core from the kit's device generators |
 | benches/ | ngspice benches, the bench fixture, measure.py for what ngspice does not measure, and crossings.toml (the sign-off configuration with the three crossing corners added) |
-| signoff/ | the locked limits, the configuration, and the pending list |
-| tests/ | tests of measure.py with their known-answer cases, and the planted faults |
-| scripts/ | datasheet plots and the switch-loss run |
+| signoff/ | the locked limits, the configuration of the whole LNA (jonra.toml) and of the drawn core (jonra_core.toml), and the pending list |
+| tests/ | tests of measure.py with their known-answer cases, and the planted faults (RANGE polarity in schematic and layout, a layout short) |
+| scripts/ | datasheet and layout plots, the switch-loss, split-resistor and headroom runs |
 | doc/ | datasheet with its curves, design failures, design review, corner crossings |
 
 The project has no script of its own for the kit's LU.b rule (every N+ area outside a well lies
 within 20 um of a substrate tie) or for its wide-line spacing rules. The sign-off's DRC runs the
 kit's full deck, which holds both, and the project's rules forbid a second checker of what the
-sign-off checks. The layout keeps both by construction: substrate ties every 15 um or closer, and
-0.6 um of space beside wide lines.
+sign-off checks. The layout script draws a substrate-tie strip along the foot of every NMOS and
+resistor group, so that no N+ area lies much more than one finger width (10 um) from a tie; the
+wide-line spacings are not drawn to a rule of the script's own, and rest on the kit's deck, which
+the drawn core passes with no error. signoff/pending keeps the matching row, lu_b_wide_spacing.

@@ -16,33 +16,30 @@ three corners added, and writes every printed figure and row to build/crossings/
 
 ## Figures
 
-From one run of `make crossings` on 24 December 2026, on the schematic netlists (no extracted
-core), while the chain was being re-centred for the drawn core. The same schematic gave, at tt,
-S21 20.1 dB, step 15.6 dB and 11.3 mA.
+From one run of `make crossings` on the extracted core, after the re-centring on the drawn core.
 
 | figure | ss_hot_wcs | ff_cold_bcs | ff_hot_low | limit |
 |---|---|---|---|---|
-| high-gain S21, least over the band | 18.0 dB | 21.1 dB | 18.1 dB | at least 13 dB |
-| gain step at 4 GHz | 14.9 dB | 15.4 dB | 14.4 dB | 10 to 14 dB |
-| high-gain S11, most over the band | -8.0 dB | -9.1 dB | -7.7 dB | at most -7 dB |
-| low-gain S11, most over the band | -8.0 dB | -6.9 dB | -8.1 dB | at most -7 dB |
-| Rollett K, least, high gain / low gain | 1.91 / 4.13 | 0.75 / 2.46 | 1.88 / 4.01 | above 1 |
-| abs(delta), most | 0.92 | 0.95 | 0.94 | below 1 |
-| high-gain S22, most over the band | -13.5 dB | -13.4 dB | -13.7 dB | at most -10 dB (stretch, tt) |
-| high-gain noise figure, most over the band | 2.86 dB | 1.52 dB | 2.77 dB | at most 5 dB |
-| supply current, sp operating point | 9.98 mA | 12.78 mA | 11.41 mA | |
-| supply power, settled (op, 1 us) | 10.8 mW | 16.9 mW | 12.3 mW | at most 16 mW (tt only) |
-| idle output, high gain (op, 1 us) | 0.8 nV | 0.02 nV | 0.1 nV | at most 100 uV |
-| supply current drift, last two 20 ns windows | 0.003 % | 0.0001 % | 0.0004 % | |
+| high-gain S21, least over the band | 14.5 dB | 17.4 dB | 14.5 dB | at least 13 dB |
+| gain step at 4 GHz | 11.7 dB | 12.1 dB | 11.5 dB | 10 to 14 dB |
+| high-gain S11, most over the band | -8.9 dB | -9.4 dB | -8.3 dB | at most -7 dB |
+| low-gain S11, most over the band | -9.2 dB | -8.2 dB | -8.5 dB | at most -7 dB |
+| Rollett K, least, high gain / low gain | 2.04 / 3.74 | 1.33 / 3.05 | 1.94 / 3.69 | above 1 |
+| abs(delta), most | 0.925 | 0.948 | 0.945 | below 1 |
+| high-gain S22, most over the band | -9.9 dB | -11.0 dB | -10.6 dB | at most -10 dB (stretch, tt) |
+| high-gain noise figure, most over the band | 2.90 dB | 1.54 dB | 2.83 dB | at most 5 dB |
+| supply current, sp operating point | 10.1 mA | 12.9 mA | 11.5 mA | |
+| supply power, settled (op, 1 us) | 10.9 mW | 17.0 mW | 12.5 mW | at most 16 mW (tt only) |
+| idle output, high gain (op, 1 us) | 1.3 nV | 0.04 nV | 8.1 nV | at most 100 uV |
+| supply current drift, last two 20 ns windows | 0.003 % | 0.0001 % | 0.0003 % | |
 
-What misses there: the gain step at all three, as it does at tt in the same schematic, so the
-step's centring rather than the crossings sets it; and at ff_cold_bcs, the coldest and fastest
-case with low-R rsil, high-gain K falls to 0.75 and low-gain S11 to -6.9 dB. Each is to be mended
-in the circuit and kept as a row, or listed as open.
+Every binding row holds at the three crossings. The supply power at ff_cold_bcs, 17.0 mW, is over
+16 mW, which the specification holds at the typical corner only. High-gain S22 at ss_hot_wcs,
+-9.9 dB, is over the stretch row's -10 dB, which the specification asks for at the typical corner.
 
 ## Crossings kept in CI
 
 Two crossings came within 0.4 dB of a limit in the design review (D6) and are project rows in
 signoff/jonra.toml through `at` on a locked corner whose passives match the crossing:
 s21_hg_ff_low_hot (ff_cold at 1.08 V and 125 C, which is ff_hot_low; its at-run printed the same
-18.1 dB as the crossing) and gain_step_ss_hot_wcs (ss_cold at 125 C, which is ss_hot_wcs).
+14.5 dB as the crossing) and gain_step_ss_hot_wcs (ss_cold at 125 C, which is ss_hot_wcs).

@@ -58,3 +58,76 @@ at ss_cold, and the idle outputs read microvolts of the drift through the output
 bench now runs 1 us and reads at its end: the current is within 0.5 % of its final value 520 ns
 after the ramp at tt and 660 ns at ss_cold, and the bench prints the drift between its last two
 20 ns windows.
+
+## The de-Q resistor across Ld as an RC line
+
+Rq, a 2 um x 720 um rsil of 2.5 kohm across the stage-1 load, behaved as a distributed RC line at
+4 GHz: split into 20 segments, high-gain S21 at ss_hot fell from 13.4 to 12.2 dB, which the lumped
+model and the extraction (one device) both hide. A 2.5 kohm rppd in its place lost 1 dB at ss_hot,
+because the rsil's body capacitance had been part of Ld's tuning, and removing Rq outright pushed S11
+to -6.7 dB, because the R-C feedback match depends on ld's impedance. Ld and Lg were retuned and Rfb
+shortened; Rq was first kept as a 30-square rppd and then left out once the drawn core was re-centred,
+where it was worth 0.2 dB and pushed stage 2 30 um away from M2. `scripts/split_resistors.sh` now
+shows every resistor on an RF node within 0.03 dB of S21 split into ten segments.
+
+## Ten segments of l/10 are not the same resistor
+
+The first split-resistor run cut each resistor into ten pieces of l/10 and moved S11 by 1.6 dB. The
+cause is the rppd's contact resistance (about 35 ohm um at each end): ten pieces carry nine more pairs
+of ends, 1.26 kohm more on the 4 um Rfb. The script now shortens the pieces by those extra ends, and
+keeps lumped a resistor shorter than its nine extra ends (Rsh).
+
+## PMOS bias legs without headroom
+
+The vcas and vg3 legs were PMOS mirrors over diode-connected NMOS. At ss_hot M1 needed vcas of at
+least 0.889 V while the leg's PMOS allowed at most 0.875 V at 1.08 V, and vcas fell 90 mV from cold to
+hot where M1 needs it nearly constant. Both legs are now a resistor from vdd over a 25 uA NMOS sink
+(MN3, MN4), so vcas and vg3 sit a fixed drop below the supply.
+
+## Coupling capacitor Cc1 against the supply loop
+
+A 16 um Cc1 gave 0.7 dB more gain but K of -2.0 at ff_cold near 0.8 GHz: the larger coupling reopens
+the loop through the supply lead and Ld. Cc1 stays at 13.2 um.
+
+## Too little decap for the supply-lead resonance
+
+With fewer than 22 damped 30 um units, K fell to 0.51 at ff_cold from the supply-lead resonance near
+0.9 GHz, and each plain unit removed cost about 0.07 dB at ss_hot because Ld returns through the
+supply. The decap is 10 plain and 24 damped units (13.5 pF and 32 pF), 30,600 um2 of MIM, down from
+39,800 um2.
+
+## Drawn core 1.2 to 2 dB short of the schematic
+
+The first drawn core gave 12.8 dB of high-gain S21 at ss_hot against 14.8 dB on the schematic, and a
+10.3 dB step. The schematic's wire-load estimates were low (ld 14 fF estimated against 54 fF
+extracted, out2 33 against 58), and most of the extracted load sits in the devices themselves: the
+drain and source strips of M2 (30 fF from ld to lm_s) and M4 (14 fF from out2 to vdd), and the MIM
+bottom plates. Turning the capacitors' bottom plates to the other side each cost 0.02 to 0.05 dB, so
+their orientation was kept. The fix was to retune the four off-core inductors for the extracted loads,
+leave Rq out, shrink M3 (less capacitance on in2) and M6 (less on the follower's source), and run
+stage 2 and the buffer near 3 mA each. The wire-load capacitors then left the schematics, because the
+extracted core carries the real ones.
+
+## Layout slips found by LVS and DRC
+
+While the core was drawn, LVS found the NMOS drains shorted to vss (tap stubs on the drain stubs' x),
+rfin shorted to vg1 (a pin's Metal5 over the Cin stub), iref shorted to range (one shared track to
+the left edge) and out2 shorted to vss (a 4 um wide Rsh reaching the tap strip's Metal1). Each was
+mended in the script: taps in the gaps between devices, pins over their own net's stubs, one track a
+net at the edge, and resistors placed at least w/2 + 1.2 um above the row base. DRC found contact
+rows at the edge of 0.5 um tap strips (Cnt.c, Cnt.g2) and small Metal1 and Metal2 pads; the strips
+were widened and the gate contacts given full-width pads.
+
+## The step spread with a third shunt unit
+
+A third Csh unit spread the step from 11.25 dB (ss, 125 C, res wcs) to 13.13 dB (ff_cold), over its
+limit. Csh stayed at two units, with Rsh 6 um wide and Msw 70 um, for 11.5 to 12.3 dB.
+
+## Headroom lost in the re-centring
+
+Re-centring on the extracted core moved stage 2 and the buffer to about 3 mA, and the slow-corner
+margins fell under 50 mV: the stage-2 load M4 to 19 mV and the follower's tail M6 to 36 mV
+(`make headroom`). M4 and its replica MR4 went from 0.3 to 0.2 um long, which lowers M4's saturation
+voltage at the same width and drain capacitance, with MR4 widened to 2.1 um to hold the current; the
+follower's gate bias resistor RG went from 12.8 to 9 um, which lifts vg3 and the tail's drain by
+50 mV. M4 now keeps 82 mV and M6 75 mV at the worse slow corner.
