@@ -36,7 +36,7 @@ C {lab_pin.sym} 0 -250 0 1 {name=l9 sig_type=std_logic lab=vg3}
 N 0 -170 0 -150 {lab=g5}
 C {lab_pin.sym} 0 -150 0 1 {name=l10 sig_type=std_logic lab=g5}
 T {follower gate bias: 10 kohm rppd
-from vg3 (1.03 V at tt)} -60 -130 0 0 0.3 0.3 {layer=8}
+from vg3 (1.06 V at tt)} -60 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 -200 0 0 {name=M5
 l=0.13u
 w=90u

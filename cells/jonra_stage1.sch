@@ -91,8 +91,8 @@ N 370 -170 370 -150 {lab=lm_s}
 C {lab_pin.sym} 370 -150 0 1 {name=l19 sig_type=std_logic lab=lm_s}
 N 370 -200 460 -200 {lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {cascode, 180 um: its Vgs leaves M1 50 mV
-over Vdsat at 1.08 V; low impedance at Lm} 290 -130 0 0 0.3 0.3 {layer=8}
+T {cascode, 180 um: its Vgs leaves M1 80 mV
+or more over Vdsat at 1.08 V; low impedance at Lm} 290 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Ccas
 model=cap_cmim
 w=30u

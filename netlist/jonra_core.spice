@@ -45,5 +45,6 @@ xcdmp21 vdd dmp cap_cmim w=30u l=30u
 xcdmp22 vdd dmp cap_cmim w=30u l=30u
 xcdmp23 vdd dmp cap_cmim w=30u l=30u
 xcdmp24 vdd dmp cap_cmim w=30u l=30u
+* damping, about 4 ohm: half a square of rsil with its contacts
 xrdmp dmp vss vss rsil w=10u l=5u b=0
 .ends jonra_core
