@@ -487,4 +487,3 @@ def test_folder_from_environment(tmp_path):
     assert "gain_hg_db" in figures(None, "tran", env={"SIGNOFF_DIR": str(tmp_path)})
     run = run_measure(None, "tran")
     assert run.returncode != 0 and run.stdout == ""
-
