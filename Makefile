@@ -5,11 +5,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
-BENCHES := sp noise op tran loop p1db stage range_open
+BENCHES := sp noise op tran loop p1db stage range_open settle model
 PYTHON ?= python3
 PYTEST_ARGS ?=
 
-.PHONY: all netlist layout sim corners crossings plots headroom switch-loss test test-measure signoff clean
+.PHONY: all netlist layout sim corners crossings plots headroom p1db-nodes switch-loss test test-measure signoff clean
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -88,14 +88,16 @@ crossings: netlist
 	done; done
 	@cat build/crossings/summary.txt
 
-# datasheet curves (needs matplotlib)
+# datasheet curves (needs matplotlib); the compression curve is the model's
 # signoff sim exits 1 when a row misses at the corner asked, so each run is kept and its data checked
-plots: netlist layout
+plots: netlist layout model-compression
 	@for bench in sp noise; do for corner in $(CORNERS); do \
 	  signoff sim signoff/jonra.toml $$bench --corner $$corner --samples 0 \
 	    --out build/signoff/$${bench}_$$corner > /dev/null; \
 	  ls build/signoff/$${bench}_$$corner/spec/$$bench/$$corner/*.dat > /dev/null || exit 1; \
 	done; done
+	@signoff sim signoff/jonra.toml settle --corner tt --samples 0 --out build/signoff/settle_tt > /dev/null; \
+	  test -s build/signoff/settle_tt/spec/settle/tt/settle.dat || exit 1
 	$(PYTHON) scripts/plots.py
 	$${PYTHON_EXE:-python3} scripts/layout_plot.py build/gds/jonra_core.gds doc/layout.png
 
@@ -108,13 +110,68 @@ headroom: netlist
 	  $(PYTHON) scripts/headroom.py build/headroom/$$corner/spec/sp/$$corner || exit 1; \
 	done
 
+# which block compresses first: every node's swing under the p1db bench's tone, extracted core, tt
+p1db-nodes: netlist layout
+	@rm -rf build/p1db_nodes
+	signoff sim benches/analysis.toml p1db_nodes --corner tt --samples 0 --out build/p1db_nodes
+	$(PYTHON) scripts/p1db_nodes.py build/p1db_nodes/spec/p1db_nodes/tt 1.2
+
 # high-gain loss to the low-gain switch's off capacitance (design review R4)
 switch-loss: netlist
 	scripts/switch_loss.sh
 
+# the model's parameters from sp, noise and p1db at each corner, outside CI (design review C2)
+.PHONY: model-params
+model-params: netlist layout
+	$(PYTHON) scripts/model_params.py
+
 test-measure:
 	@mkdir -p build
 	$(PYTHON) -m pytest -v $(PYTEST_ARGS) tests
+
+# the real-number model, in Icarus: one parameter file per corner, committed
+MODEL_PARAMS ?= $(wildcard model/jonra_params_*.svh)
+MODEL_KNOWN := tests/cases/model_params_known.svh
+MODEL_COMPILE := iverilog -g2012
+.PHONY: model-test model-compression model-two-tone
+
+# the model's self-checking bench on the known-answer file and on every corner's file
+model-test:
+	@mkdir -p build/model
+	@ran=0; status=0; \
+	for params in $(MODEL_KNOWN) $(MODEL_PARAMS); do \
+	  name=$$(basename $$params .svh); \
+	  echo "== model test: $$params"; \
+	  if $(MODEL_COMPILE) -o build/model/test_$$name.vvp $$params model/jonra_rnm.sv model/jonra_rnm_tb.sv \
+	    && vvp -n build/model/test_$$name.vvp; then ran=$$((ran + 1)); else status=1; fi; \
+	done; \
+	test $$ran -gt 0 || { echo "model test: no parameter file ran"; exit 1; }; \
+	exit $$status
+
+# fundamental output power against input power, both ranges, build/model/compression_CORNER.csv
+model-compression:
+	@mkdir -p build/model
+	@test -n "$(MODEL_PARAMS)" || { echo "model compression: no model/jonra_params_*.svh"; exit 1; }
+	@for params in $(MODEL_PARAMS); do \
+	  name=$$(basename $$params .svh); corner=$${name#jonra_params_}; \
+	  echo "== model compression: $$corner"; \
+	  $(MODEL_COMPILE) -o build/model/compression_$$corner.vvp $$params model/jonra_rnm.sv \
+	    model/jonra_rnm_compression.sv || exit 1; \
+	  vvp -n build/model/compression_$$corner.vvp +csv=build/model/compression_$$corner.csv || exit 1; \
+	done
+
+# IIP3 from two tones 20 dB under each 1 dB point, build/model/two_tone_CORNER.txt
+model-two-tone:
+	@mkdir -p build/model
+	@test -n "$(MODEL_PARAMS)" || { echo "model two-tone: no model/jonra_params_*.svh"; exit 1; }
+	@for params in $(MODEL_PARAMS); do \
+	  name=$$(basename $$params .svh); corner=$${name#jonra_params_}; \
+	  echo "== model two-tone: $$corner"; \
+	  $(MODEL_COMPILE) -o build/model/two_tone_$$corner.vvp $$params model/jonra_rnm.sv \
+	    model/jonra_rnm_two_tone.sv || exit 1; \
+	  vvp -n build/model/two_tone_$$corner.vvp +text=build/model/two_tone_$$corner.txt || exit 1; \
+	  cat build/model/two_tone_$$corner.txt; \
+	done
 
 # every configuration in signoff/, each to the end, failing if any fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -124,7 +181,7 @@ signoff: netlist layout
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: netlist layout test-measure signoff
+test: netlist layout test-measure model-test signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 

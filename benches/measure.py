@@ -15,6 +15,8 @@ STABILITY_HZ = (0.1e9, 20e9)
 LOOP_START_MAX_HZ = 10e3
 SAMPLES_PER_PERIOD = 128
 MAX_STEP_PERIODS = 1 / 20
+SETTLE_BAND_DB = 0.5
+MIN_DRIVE_SWING_V = 0.1
 
 
 def fail(reason):
@@ -203,6 +205,7 @@ def measure_sp(options):
     return [
         ("s21_hg_min_db", worst["hg"]["s21_min"]),
         ("s21_hg_4g_db", s21_4g["hg"]),
+        ("s21_lg_4g_db", s21_4g["lg"]),
         ("s11_hg_max_db", worst["hg"]["s11_max"]),
         ("s11_lg_max_db", worst["lg"]["s11_max"]),
         ("step_4g_db", s21_4g["hg"] - s21_4g["lg"]),
@@ -220,11 +223,16 @@ def measure_noise(options):
         temp_k = float(temp_c) + 273.15
     except (TypeError, ValueError):
         fail("no temperature: give --temp-c or set SIGNOFF_TEMP")
-    table = read_table(options.dir, "noise_hg.dat")
-    freq = scale(table, "frequency")
-    inoise = vector(table, "inoise_spectrum")
-    inside = band(freq, *BAND_HZ, table["path"])
-    return [("nf_hg_max_db", np.max(noise_figure_db(inoise[inside], temp_k, options.rsource)))]
+    figures = []
+    for mode in ("hg", "lg"):
+        table = read_table(options.dir, f"noise_{mode}.dat")
+        freq = scale(table, "frequency")
+        inoise = vector(table, "inoise_spectrum")
+        inside = band(freq, *BAND_HZ, table["path"])
+        nf = noise_figure_db(inoise, temp_k, options.rsource)
+        figures += [(f"nf_{mode}_max_db", np.max(nf[inside])),
+                    (f"nf_{mode}_4g_db", nf[point(freq, 4e9, table["path"])])]
+    return figures
 
 
 def measure_tran(options):
@@ -251,18 +259,13 @@ def measure_loop(options):
     return margins
 
 
-def measure_p1db(options):
-    check_tone(options)
-    if options.n_steps < 2 or options.p_step <= 0 or options.tstep <= 0:
-        fail("need --n-steps of 2 or more, and positive --p-step and --tstep")
-    if options.periods / options.freq > options.tstep:
-        fail("--periods do not fit in one step")
-    table = read_table(options.dir, "p1db_lg.dat")
+def input_1db_dbm(options, mode, p_start):
+    table = read_table(options.dir, f"p1db_{mode}.dat")
     time = scale(table, "time")
     volts = vector(table, f"v({options.node})")
 
     # measure each step's gain
-    powers = options.p_start + options.p_step * np.arange(options.n_steps)
+    powers = p_start + options.p_step * np.arange(options.n_steps)
     gains = np.array([
         power_gain_db(fundamental(time, volts, options.freq, options.periods,
                                   options.t0 + (k + 1) * options.tstep, table["path"]),
@@ -278,7 +281,85 @@ def measure_p1db(options):
         fail(f"{table['path']}: gain falls at most {np.max(compression):.2f} dB; no 1 dB point")
     k = fallen[0]
     fraction = (1 - compression[k - 1]) / (compression[k] - compression[k - 1])
-    return [("ip1db_lg_dbm", powers[k - 1] + fraction * options.p_step)]
+    return powers[k - 1] + fraction * options.p_step
+
+
+def measure_p1db(options):
+    check_tone(options)
+    if options.n_steps < 2 or options.p_step <= 0 or options.tstep <= 0:
+        fail("need --n-steps of 2 or more, and positive --p-step and --tstep")
+    if options.periods / options.freq > options.tstep:
+        fail("--periods do not fit in one step")
+    return [("ip1db_hg_dbm", input_1db_dbm(options, "hg", options.p_start_hg)),
+            ("ip1db_lg_dbm", input_1db_dbm(options, "lg", options.p_start_lg))]
+
+
+# Period k ends k + 1 periods after start; every period lies wholly inside start to stop.
+def envelope(time, volts, freq, start, stop, path):
+    period = 1 / freq
+    count = int(np.floor((stop - start) / period + 1e-6))
+    ends = start + period * np.arange(1, count + 1)
+    amplitudes = np.array([fundamental(time, volts, freq, 1, end, path) for end in ends])
+    return ends, amplitudes
+
+
+# RANGE high is high gain, so a falling drive is the high-to-low edge. Each edge is its
+# mid-swing crossing; the drive leaves its level earlier, and the output moves with it at once.
+def range_edges(time, drive, path):
+    low, high = np.min(drive), np.max(drive)
+    swing = high - low
+    if swing < MIN_DRIVE_SWING_V:
+        fail(f"{path}: the RANGE drive swings {swing:.3g} V; no edge")
+    above = drive > low + swing / 2
+    edges = []
+    for i in np.flatnonzero(above[:-1] != above[1:]):
+        fraction = (low + swing / 2 - drive[i]) / (drive[i + 1] - drive[i])
+        level = high if above[i] else low
+        resting = np.flatnonzero(np.abs(drive[:i + 1] - level) <= 0.05 * swing)
+        leaves = time[resting[-1]] if resting.size else time[0]
+        crossing = time[i] + fraction * (time[i + 1] - time[i])
+        edges.append((crossing, "hg_lg" if above[i] else "lg_hg", leaves))
+    if sorted(direction for _, direction, _ in edges) != ["hg_lg", "lg_hg"]:
+        fail(f"{path}: {len(edges)} RANGE edges; the record needs one falling and one rising")
+    return edges
+
+
+# Settled means inside the band over at least the last half of the direction's record, so the
+# envelope has held for as long as it took to get there and the final value can be trusted.
+def settling_time(ends, amplitudes, edge, stop, options, path, direction):
+    if ends.size < 2 * options.final_periods:
+        fail(f"{path}: {ends.size} periods after the {direction} edge; need {2 * options.final_periods}")
+    final = np.mean(amplitudes[-options.final_periods:])
+    if not final > 0:
+        fail(f"{path}: no tone after the {direction} edge")
+    off = np.flatnonzero(np.abs(db(amplitudes / final)) > options.band_db)
+    settle = ends[off[-1]] - edge if off.size else 0.0
+    if settle > (stop - edge) / 2:
+        fail(f"{path}: after the {direction} edge the envelope leaves the {options.band_db:g} dB "
+             f"band at {settle * 1e9:.3g} ns of {(stop - edge) * 1e9:.3g} ns; "
+             f"it must hold over the last half")
+    return settle
+
+
+def measure_settle(options):
+    if options.freq <= 0 or options.band_db <= 0 or options.final_periods < 1:
+        fail("--freq and --band-db must be positive and --final-periods at least 1")
+    table = read_table(options.dir, "settle.dat")
+    path = table["path"]
+    time = scale(table, "time")
+    volts = vector(table, f"v({options.node})")
+    drive = vector(table, f"v({options.drive})")
+
+    # settle each direction until the drive leaves for the next edge, or the record ends
+    edges = range_edges(time, drive, path)
+    stops = [leaves for _, _, leaves in edges[1:]] + [time[-1]]
+    settle = {}
+    for (edge, direction, _), stop in zip(edges, stops):
+        ends, amplitudes = envelope(time, volts, options.freq, edge, stop, path)
+        settle[direction] = settling_time(ends, amplitudes, edge, stop, options, path, direction)
+    return [("range_hg_lg_ns", 1e9 * settle["hg_lg"]),
+            ("range_lg_hg_ns", 1e9 * settle["lg_hg"]),
+            ("range_ns", 1e9 * max(settle.values()))]
 
 
 def report(figures):
@@ -298,7 +379,7 @@ def parse(arguments):
 
     commands.add_parser("sp", parents=[common], help="S-parameters, K and delta")
 
-    noise = commands.add_parser("noise", parents=[common], help="noise figure over the band")
+    noise = commands.add_parser("noise", parents=[common], help="noise figure over the band, both ranges")
     noise.add_argument("--temp-c", type=float, default=None,
                        help="simulation temperature in C (default $SIGNOFF_TEMP)")
     noise.add_argument("--rsource", type=float, default=50.0)
@@ -310,16 +391,25 @@ def parse(arguments):
     loop.add_argument("--node", default="loopx")
     loop.add_argument("--source", default="vloop")
 
-    p1db = commands.add_parser("p1db", parents=[common], help="input 1 dB compression point")
+    p1db = commands.add_parser("p1db", parents=[common], help="input 1 dB compression point, both ranges")
     p1db.add_argument("--t0", type=float, required=True)
     p1db.add_argument("--tstep", type=float, required=True)
-    p1db.add_argument("--p-start", type=float, required=True)
+    p1db.add_argument("--p-start-hg", type=float, required=True)
+    p1db.add_argument("--p-start-lg", type=float, required=True)
     p1db.add_argument("--p-step", type=float, required=True)
     p1db.add_argument("--n-steps", type=int, required=True)
 
-    for command in (tran, p1db):
+    settle = commands.add_parser("settle", parents=[common],
+                                 help="output envelope settling after each RANGE edge")
+    settle.add_argument("--drive", default="range_src", help="node of the RANGE drive")
+    settle.add_argument("--band-db", type=float, default=SETTLE_BAND_DB)
+    settle.add_argument("--final-periods", type=int, default=16,
+                        help="periods at the end of each direction that set its final value")
+
+    for command in (tran, p1db, settle):
         command.add_argument("--node", default="rfout")
         command.add_argument("--freq", type=float, default=4e9)
+    for command in (tran, p1db):
         command.add_argument("--rload", type=float, default=50.0)
         command.add_argument("--periods", type=int, default=8)
 
@@ -332,7 +422,7 @@ def parse(arguments):
 def main(arguments):
     options = parse(arguments)
     measures = {"sp": measure_sp, "noise": measure_noise, "tran": measure_tran,
-                "loop": measure_loop, "p1db": measure_p1db}
+                "loop": measure_loop, "p1db": measure_p1db, "settle": measure_settle}
     report(measures[options.command](options))
 
 

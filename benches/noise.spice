@@ -1,4 +1,4 @@
-* JONRA noise figure, high gain
+* JONRA noise figure, both ranges
 .include ../netlist/jonra_ind.spice
 .include ../netlist/jonra_core.spice
 .include ../netlist/jonra_top.spice
@@ -25,5 +25,11 @@ print idd_ma
 noise v(rfout) vemf lin 18 3.1g 4.8g
 setplot noise1
 wrdata noise_hg.dat inoise_spectrum
+
+* low gain
+alter vrange dc=0
+noise v(rfout) vemf lin 18 3.1g 4.8g
+setplot noise3
+wrdata noise_lg.dat inoise_spectrum
 .endc
 .end

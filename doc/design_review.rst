@@ -133,9 +133,13 @@ Cases from the second reading
      - The model rows compare the transistors with themselves, so a slip that moves the gain moves
        the model too.
      - high
-     - Not built yet. The model will carry committed parameters for each corner, and its bench will
-       compare those with the current transistors; a refit is a separate make target.
-     - Listed in signoff/pending with the model rows.
+     - The model's parameters are committed, one file a corner (model/jonra_params_*.svh), written
+       only by `make model-params` from the sp, noise and p1db benches on the extracted core. The
+       model bench never writes them: at each corner it simulates the present transistors and runs
+       the committed model in Icarus, so a slip in the circuit moves one side only.
+     - Rows model_s21_hg and model_s21_lg at every corner (errors 0.04 to 0.11 dB, extracted). The
+       planted fault switch_width halves the low-gain switch in the schematic and the layout alike;
+       it raises low-gain S21 by 2.3 dB at tt and model_s21_lg catches it.
    * - C3
      - vb3 had two meanings (tail gate and follower gate bias), and the buffer had one port for both.
      - high

@@ -1,10 +1,6 @@
-"""Datasheet plots
+"""Datasheet plots"""
 
-Draws the datasheet's curves from the run folders that `make plots` leaves under
-build/signoff (runs of the sp and noise benches on the extracted core at each corner), and writes
-doc/s_parameters.png, doc/noise_figure.png and doc/stability.png.
-"""
-
+import argparse
 import os
 import sys
 
@@ -19,15 +15,19 @@ import measure
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 TEMPERATURE_C = {"tt": 27, "ss_hot": 125, "ss_cold": -40, "ff_cold": -40}
+CORNER_COLORS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 BAND = (3.1, 4.8)
+TONE_HZ = 4e9
+RLOAD = 50.0
+COMPRESSION_HEADER = ["pin_dbm", "pout_hg_dbm", "pout_lg_dbm"]
 
 
-def run_folder(bench, corner):
-    return os.path.join("build", "signoff", f"{bench}_{corner}", "spec", bench, corner)
+def run_folder(runs, bench, corner):
+    return os.path.join(runs, f"{bench}_{corner}", "spec", bench, corner)
 
 
-def s_parameters(corner, mode):
-    table = measure.read_table(run_folder("sp", corner), f"sp_{mode}.dat")
+def s_parameters(runs, corner, mode):
+    table = measure.read_table(run_folder(runs, "sp", corner), f"sp_{mode}.dat")
     freq = measure.scale(table, "frequency") / 1e9
     names = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
     return freq, {name: measure.vector(table, name, complex_values=True) for name in names}
@@ -37,16 +37,23 @@ def shade_band(axis):
     axis.axvspan(*BAND, color="0.92", zorder=0)
 
 
-def plot_s_parameters(path):
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    print(f"plots: wrote {path} ({os.path.getsize(path) // 1024} kB)")
+
+
+def plot_s_parameters(runs, path):
     figure, axis = plt.subplots(figsize=(6.4, 4.0))
     shade_band(axis)
     for corner, style in [("tt", "-"), ("ss_hot", "--"), ("ff_cold", ":")]:
         for mode, color in [("hg", "tab:blue"), ("lg", "tab:orange")]:
-            freq, s = s_parameters(corner, mode)
+            freq, s = s_parameters(runs, corner, mode)
             label = f"S21 {mode.upper()} {corner}"
             axis.plot(freq, measure.db(s["S_2_1"]), style, color=color, label=label)
     for mode, color in [("hg", "tab:green"), ("lg", "tab:red")]:
-        freq, s = s_parameters("tt", mode)
+        freq, s = s_parameters(runs, "tt", mode)
         axis.plot(freq, measure.db(s["S_1_1"]), "-", color=color, label=f"S11 {mode.upper()} tt")
     axis.set_xlim(1, 8)
     axis.set_ylim(-25, 25)
@@ -54,35 +61,39 @@ def plot_s_parameters(path):
     axis.set_ylabel("dB")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2, loc="lower right")
-    axis.set_title("JONRA S-parameters, extracted core (sp bench)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    axis.set_title("JONRA S-parameters, extracted core (signoff sim: sp bench at tt, ss_hot, ff_cold)",
+                   fontsize=9)
+    save(figure, path)
 
 
-def plot_noise_figure(path):
-    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+def plot_noise_figure(runs, path):
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    highest = 0.0
     for corner in CORNERS:
-        table = measure.read_table(run_folder("noise", corner), "noise_hg.dat")
-        freq = measure.scale(table, "frequency")
-        inoise = measure.vector(table, "inoise_spectrum")
-        nf = measure.noise_figure_db(inoise, TEMPERATURE_C[corner] + 273.15, 50.0)
-        axis.plot(freq / 1e9, nf, marker=".", label=corner)
+        for mode, style in [("hg", "-"), ("lg", "--")]:
+            table = measure.read_table(run_folder(runs, "noise", corner), f"noise_{mode}.dat")
+            freq = measure.scale(table, "frequency")
+            inoise = measure.vector(table, "inoise_spectrum")
+            nf = measure.noise_figure_db(inoise, TEMPERATURE_C[corner] + 273.15, 50.0)
+            axis.plot(freq / 1e9, nf, style, marker=".", color=CORNER_COLORS[corner],
+                      label=f"{mode.upper()} {corner}")
+            highest = max(highest, np.max(nf))
     axis.axhline(5, color="k", linewidth=0.8)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("noise figure (dB)")
-    axis.set_ylim(0, 6)
+    axis.set_ylim(0, max(6, np.ceil(highest) + 3))
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    axis.set_title("High-gain noise figure from .noise, extracted core (noise bench)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    axis.legend(fontsize=7, ncol=4, loc="upper right")
+    axis.set_title("Noise figure from .noise, both ranges, extracted core "
+                   "(signoff sim: noise bench, four corners)", fontsize=9)
+    save(figure, path)
 
 
-def plot_stability(path):
+def plot_stability(runs, path):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner, style in [("tt", "-"), ("ff_cold", ":")]:
         for mode, color in [("hg", "tab:blue"), ("lg", "tab:orange")]:
-            freq, s = s_parameters(corner, mode)
+            freq, s = s_parameters(runs, corner, mode)
             k, _ = measure.rollett(s["S_1_1"], s["S_1_2"], s["S_2_1"], s["S_2_2"])
             axis.semilogy(freq, k, style, color=color, label=f"K {mode.upper()} {corner}")
     axis.axhline(1, color="k", linewidth=0.8)
@@ -90,18 +101,123 @@ def plot_stability(path):
     axis.set_ylabel("Rollett K")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
-    axis.set_title("Stability factor, extracted core (sp bench)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    axis.set_title("Rollett K, extracted core (signoff sim: sp bench at tt, ff_cold)", fontsize=9)
+    save(figure, path)
+
+
+def output_dbm(amplitude):
+    return 10 * np.log10(amplitude ** 2 / (2 * RLOAD) / 1e-3)
+
+
+# The envelope starts 2 ns before each edge; its periods stay aligned to the edge.
+def plot_range_settle(runs, path, corner="tt"):
+    folder = run_folder(runs, "settle", corner)
+    table = measure.read_table(folder, "settle.dat")
+    time = measure.scale(table, "time")
+    volts = measure.vector(table, "v(rfout)")
+    edges = measure.range_edges(time, measure.vector(table, "v(range_src)"), table["path"])
+    stops = [leaves for _, _, leaves in edges[1:]] + [time[-1]]
+    lead = 8 / TONE_HZ
+
+    figure, (level_axis, error_axis) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
+    error_axis.axhspan(-measure.SETTLE_BAND_DB, measure.SETTLE_BAND_DB, color="0.88", zorder=0,
+                       label=f"{measure.SETTLE_BAND_DB:g} dB band")
+    names = {"hg_lg": ("high to low gain", "tab:orange"), "lg_hg": ("low to high gain", "tab:blue")}
+    for (edge, direction, _), stop in zip(edges, stops):
+        ends, amplitudes = measure.envelope(time, volts, TONE_HZ, edge - lead, stop, table["path"])
+        final = np.mean(amplitudes[-16:])
+        middle = 1e9 * (ends - edge - 0.5 / TONE_HZ)
+        label, color = names[direction]
+        level_axis.plot(middle, output_dbm(amplitudes), color=color, label=label)
+        level_axis.axhspan(output_dbm(final) - measure.SETTLE_BAND_DB,
+                           output_dbm(final) + measure.SETTLE_BAND_DB, color="0.88", zorder=0)
+        error_axis.plot(middle, measure.db(amplitudes / final), color=color, label=label)
+    level_axis.set_ylabel("output at 4 GHz (dBm)")
+    level_axis.grid(alpha=0.3)
+    level_axis.legend(fontsize=8, loc="center right", title="-40 dBm in at 4 GHz", title_fontsize=8)
+    error_axis.set_ylim(-2, 2)
+    error_axis.set_xlim(-2, 40)
+    error_axis.set_xlabel("time from the RANGE edge (ns)")
+    error_axis.set_ylabel("off final value (dB)")
+    error_axis.grid(alpha=0.3)
+    error_axis.legend(fontsize=8, loc="lower right")
+    level_axis.set_title(f"Output after RANGE edges, extracted core (signoff sim: settle bench at {corner})",
+                         fontsize=9)
+    save(figure, path)
+
+
+def read_compression(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SystemExit(f"plots.py: cannot read {path}: {error}; run make model-compression")
+    if not lines or [word.strip() for word in lines[0].split(",")] != COMPRESSION_HEADER:
+        raise SystemExit(f"plots.py: {path} does not begin with {','.join(COMPRESSION_HEADER)}")
+    try:
+        rows = [[float(field) for field in line.split(",")] for line in lines[1:] if line.strip()]
+    except ValueError:
+        rows = []
+    if len(rows) < 2 or any(len(row) != 3 for row in rows) or not np.all(np.isfinite(rows)):
+        raise SystemExit(f"plots.py: {path} is not rows of three finite numbers")
+    return np.array(rows)
+
+
+# The model adds noise, so the small-signal line is the mean gain of the lowest ten points.
+def small_signal_gain(pin, pout):
+    return np.mean(pout[:10] - pin[:10])
+
+
+# 1 dB under the small-signal line, or None when the curve never gets there
+def input_1db(pin, pout):
+    compression = small_signal_gain(pin, pout) - (pout - pin)
+    fallen = np.flatnonzero(compression >= 1)
+    if fallen.size == 0 or fallen[0] == 0:
+        return None
+    k = fallen[0]
+    fraction = (1 - compression[k - 1]) / (compression[k] - compression[k - 1])
+    return pin[k - 1] + fraction * (pin[k] - pin[k - 1])
+
+
+def plot_compression(csv_path, path, corner="tt"):
+    data = read_compression(csv_path)
+    pin = data[:, 0]
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    for column, mode, color in [(1, "HG", "tab:blue"), (2, "LG", "tab:orange")]:
+        pout = data[:, column]
+        axis.plot(pin, pout, color=color, label=f"{mode} model")
+        axis.plot(pin, pin + small_signal_gain(pin, pout), ":", color=color, linewidth=0.8)
+        point = input_1db(pin, pout)
+        if point is not None:
+            axis.plot(point, np.interp(point, pin, pout), "o", color=color,
+                      label=f"{mode} input 1 dB point {point:.1f} dBm")
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("output power (dBm)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, loc="upper left")
+    axis.set_title(f"Compression at 4 GHz, real-number model (make model-compression, "
+                   f"{corner} parameters)", fontsize=9)
+    save(figure, path)
 
 
 def main():
+    parser = argparse.ArgumentParser(description="JONRA datasheet plots")
+    parser.add_argument("--runs", default=os.path.join("build", "signoff"),
+                        help="folder of the bench runs, one BENCH_CORNER folder each")
+    parser.add_argument("--compression", default=os.path.join("build", "model", "compression_tt.csv"))
+    parser.add_argument("--out", default="doc")
+    options = parser.parse_args()
+
     print("plots: s_parameters")
-    plot_s_parameters(os.path.join("doc", "s_parameters.png"))
+    plot_s_parameters(options.runs, os.path.join(options.out, "s_parameters.png"))
     print("plots: noise_figure")
-    plot_noise_figure(os.path.join("doc", "noise_figure.png"))
+    plot_noise_figure(options.runs, os.path.join(options.out, "noise_figure.png"))
     print("plots: stability")
-    plot_stability(os.path.join("doc", "stability.png"))
+    plot_stability(options.runs, os.path.join(options.out, "stability.png"))
+    print("plots: range_settle")
+    plot_range_settle(options.runs, os.path.join(options.out, "range_settle.png"))
+    print("plots: compression")
+    plot_compression(options.compression, os.path.join(options.out, "compression.png"))
 
 
 if __name__ == "__main__":

@@ -119,11 +119,17 @@ def write_sp(directory, mode, rising, freq=SP_FREQ):
     return sweep
 
 
-def write_noise(directory, rising, temp_k=300.0, freq=None):
+def write_noise(directory, rising, temp_k=300.0, freq=None, mode="hg", excess=1.5):
     freq = np.arange(20, 61) * 0.1e9 if freq is None else freq
-    inoise = np.sqrt(4 * BOLTZMANN * temp_k * 50 * (1.5 + ramp(freq, rising)))
-    write_wrdata(directory / "noise_hg.dat", "frequency", freq, [("inoise_spectrum", inoise)])
+    inoise = np.sqrt(4 * BOLTZMANN * temp_k * 50 * (excess + ramp(freq, rising)))
+    write_wrdata(directory / f"noise_{mode}.dat", "frequency", freq, [("inoise_spectrum", inoise)])
     return freq, inoise
+
+
+def write_noise_ranges(directory, hg_rising, temp_k=300.0):
+    hg = write_noise(directory, hg_rising, temp_k)
+    lg = write_noise(directory, not hg_rising, temp_k, mode="lg", excess=4.0)
+    return hg, lg
 
 
 def write_tran(directory, amplitude=0.02, node="rfout"):
@@ -166,6 +172,7 @@ def test_sp_thru_and_pad(tmp_path):
     assert got["s22_hg_max_db"] < -60
     assert got["s11_lg_max_db"] < -60
     assert got["step_4g_db"] == pytest.approx(PAD_DB, abs=0.01)
+    assert got["s21_lg_4g_db"] == pytest.approx(-PAD_DB, abs=0.01)
     assert got["k_hg_min"] == pytest.approx(1, abs=1e-3)
     assert got["delta_hg_max"] == pytest.approx(1, abs=1e-3)
 
@@ -219,6 +226,7 @@ def test_sp_worst_at_either_end(tmp_path, hg_rising):
             assert got["s22_hg_max_db"] == pytest.approx(db(sweep["S_2_2"][most_end]), abs=1e-4)
     step = db(sweeps["hg"]["S_2_1"][at_4g]) - db(sweeps["lg"]["S_2_1"][at_4g])
     assert got["step_4g_db"] == pytest.approx(step, abs=1e-4)
+    assert got["s21_lg_4g_db"] == pytest.approx(db(sweeps["lg"]["S_2_1"][at_4g]), abs=1e-4)
 
 
 def band_grid(step_ghz, first, last):
@@ -248,14 +256,16 @@ def test_noise_pad_loss_and_temperature(tmp_path):
     ngspice("noise_pad.cir", tmp_path)
     for name, temp_c in (("noise_290k.dat", 16.85), ("noise_398k.dat", 125.0)):
         shutil.copy(tmp_path / name, tmp_path / "noise_hg.dat")
+        shutil.copy(tmp_path / name, tmp_path / "noise_lg.dat")
         got = figures(tmp_path, "noise", "--temp-c", str(temp_c))
         expected = 10 * math.log10(1 + 3 * (temp_c + 273.15) / 290)
         print(name, got, expected)
-        assert got["nf_hg_max_db"] == pytest.approx(expected, abs=0.01)
+        for figure in ("nf_hg_max_db", "nf_hg_4g_db", "nf_lg_max_db", "nf_lg_4g_db"):
+            assert got[figure] == pytest.approx(expected, abs=0.01)
 
 
 def test_noise_temperature_from_environment(tmp_path):
-    freq, inoise = write_noise(tmp_path, True, temp_k=398.15)
+    (freq, inoise), _ = write_noise_ranges(tmp_path, True, temp_k=398.15)
     got = figures(tmp_path, "noise", env={"SIGNOFF_TEMP": "125"})
     worst = inoise[freq <= 4.8e9 + 1e6].max()
     assert got["nf_hg_max_db"] == pytest.approx(noise_figure_db(worst, 398.15), abs=1e-4)
@@ -265,16 +275,20 @@ def test_noise_temperature_from_environment(tmp_path):
 
 @pytest.mark.parametrize("rising", [True, False], ids=["rising", "falling"])
 def test_noise_worst_at_either_end(tmp_path, rising):
-    freq, inoise = write_noise(tmp_path, rising)
+    sweeps = write_noise_ranges(tmp_path, rising)
     got = figures(tmp_path, "noise", "--temp-c", str(300 - 273.15))
-    edge = 4.8e9 if rising else 3.1e9
-    expected = noise_figure_db(inoise[np.isclose(freq, edge)][0], 300.0)
-    print(got, expected)
-    assert got["nf_hg_max_db"] == pytest.approx(expected, abs=1e-4)
+    for mode, (freq, inoise), mode_rising in zip(("hg", "lg"), sweeps, (rising, not rising)):
+        edge = 4.8e9 if mode_rising else 3.1e9
+        worst = noise_figure_db(inoise[np.isclose(freq, edge)][0], 300.0)
+        at_4g = noise_figure_db(inoise[np.isclose(freq, 4e9)][0], 300.0)
+        print(mode, got, worst, at_4g)
+        assert got[f"nf_{mode}_max_db"] == pytest.approx(worst, abs=1e-4)
+        assert got[f"nf_{mode}_4g_db"] == pytest.approx(at_4g, abs=1e-4)
 
 
 def test_noise_in_squared_units_fails(tmp_path):
     freq = np.arange(31, 49) * 0.1e9
+    write_noise(tmp_path, True, mode="lg")
     write_wrdata(tmp_path / "noise_hg.dat", "frequency", freq,
                  [("inoise_spectrum", np.full(freq.size, 4 * 4 * BOLTZMANN * 290 * 50))])
     run = run_measure(tmp_path, "noise", "--temp-c", "16.85")
@@ -392,31 +406,121 @@ def tanh_input_1db(gain, saturation):
     return 10 * math.log10(low ** 2 / (8 * 50) / 1e-3)
 
 
-P1DB_STEPS = ["--t0", "1e-9", "--tstep", "3e-9", "--p-start", "-45", "--p-step", "0.5", "--n-steps", "50"]
+P1DB_START = {"hg": -55, "lg": -45}
+P1DB_STEPS = ["--t0", "1e-9", "--tstep", "3e-9", "--p-start-hg", "-55", "--p-start-lg", "-45",
+              "--p-step", "0.5", "--n-steps", "50"]
 
 
-def write_p1db(directory, gain, saturation):
+def write_p1db(directory, gain, saturation, mode="lg"):
     time = uneven_time(1e-9 + 50 * 3e-9, 5e-12)
     step = np.clip(np.floor((time - 1e-9) / 3e-9), 0, 49)
-    emf = tone(time, emf_amplitude(-45 + 0.5 * step))
-    write_wrdata(directory / "p1db_lg.dat", "time", time,
+    emf = tone(time, emf_amplitude(P1DB_START[mode] + 0.5 * step))
+    write_wrdata(directory / f"p1db_{mode}.dat", "time", time,
                  [("v(rfout)", saturation * np.tanh(gain * emf / saturation))])
 
 
+# the high-gain record saturates lower, so each range's own 1 dB point must come out
 def test_p1db_tanh(tmp_path):
-    gain, saturation = 2.0, 0.1
-    write_p1db(tmp_path, gain, saturation)
-    expected = tanh_input_1db(gain, saturation)
+    cases = {"hg": (8.0, 0.15), "lg": (2.0, 0.1)}
+    for mode, (gain, saturation) in cases.items():
+        write_p1db(tmp_path, gain, saturation, mode)
     got = figures(tmp_path, "p1db", *P1DB_STEPS)
-    print(got, "expected", expected)
-    assert got["ip1db_lg_dbm"] == pytest.approx(expected, abs=0.2)
+    for mode, (gain, saturation) in cases.items():
+        expected = tanh_input_1db(gain, saturation)
+        print(mode, got, "expected", expected)
+        assert got[f"ip1db_{mode}_dbm"] == pytest.approx(expected, abs=0.2)
 
 
-def test_p1db_without_compression_fails(tmp_path):
-    write_p1db(tmp_path, 2.0, 30.0)
+@pytest.mark.parametrize("linear", ["hg", "lg"])
+def test_p1db_without_compression_fails(tmp_path, linear):
+    for mode in ("hg", "lg"):
+        write_p1db(tmp_path, 2.0, 30.0 if mode == linear else 0.1, mode)
     run = run_measure(tmp_path, "p1db", *P1DB_STEPS)
     print(run.stderr.strip())
     assert run.returncode != 0 and run.stdout == ""
+
+
+# range settling
+
+SETTLE_EDGES = (5e-9, 45e-9)
+SETTLE_STOP = 85e-9
+SETTLE_HG = 0.025
+SETTLE_LG = SETTLE_HG / 4
+
+
+def band_entry(tau, ratio, band_db=0.5):
+    # an envelope final * (1 + (ratio - 1) exp(-t / tau)) enters the band at this t
+    edge = 10 ** (band_db / 20) - 1 if ratio > 1 else 1 - 10 ** (-band_db / 20)
+    return tau * math.log(abs(ratio - 1) / edge)
+
+
+def write_settle(directory, tau_down, tau_up, ripple=0.0, stop=SETTLE_STOP, step=10e-12, early=0.0):
+    down, up = np.array(SETTLE_EDGES) - early
+    time = uneven_time(stop, step)
+    envelope = np.full(time.size, SETTLE_HG)
+    low = (time >= down) & (time < up)
+    envelope[low] = SETTLE_LG + (SETTLE_HG - SETTLE_LG) * np.exp(-(time[low] - down) / tau_down)
+    high = time >= up
+    envelope[high] = SETTLE_HG + (SETTLE_LG - SETTLE_HG) * np.exp(-(time[high] - up) / tau_up)
+    envelope[low] *= 1 + ripple * np.sin(2 * np.pi * 50e6 * time[low])
+
+    # 100 ps RANGE edges centred on each edge time
+    down, up = SETTLE_EDGES
+    corners = [0, down - 50e-12, down + 50e-12, up - 50e-12, up + 50e-12, max(stop, up + 1e-9)]
+    drive = np.interp(time, corners, [1.2, 1.2, 0, 0, 1.2, 1.2])
+    write_wrdata(directory / "settle.dat", "time", time,
+                 [("v(rfout)", tone(time, 1.0) * envelope), ("v(range_src)", drive)])
+
+
+# each direction's answer, and the worse of the two whichever it is
+@pytest.mark.parametrize("tau_down, tau_up", [(3e-9, 1e-9), (1e-9, 4e-9)],
+                         ids=["high to low slower", "low to high slower"])
+def test_settle_exponential(tmp_path, tau_down, tau_up):
+    write_settle(tmp_path, tau_down, tau_up)
+    got = figures(tmp_path, "settle")
+    expected = {"range_hg_lg_ns": 1e9 * band_entry(tau_down, 4.0),
+                "range_lg_hg_ns": 1e9 * band_entry(tau_up, 0.25)}
+    expected["range_ns"] = max(expected.values())
+    print(got, "expected", expected)
+    for name, value in expected.items():
+        assert got[name] == pytest.approx(value, abs=0.3)
+
+
+# the output jumps as the drive leaves its level, so the period before the next edge is cut off
+def test_settle_output_ahead_of_the_crossing(tmp_path):
+    write_settle(tmp_path, 3e-9, 20e-12, early=50e-12)
+    got = figures(tmp_path, "settle")
+    print(got)
+    assert got["range_hg_lg_ns"] == pytest.approx(1e9 * band_entry(3e-9, 4.0) - 0.05, abs=0.3)
+    assert got["range_lg_hg_ns"] <= 0.3
+
+
+@pytest.mark.parametrize("tau_down, ripple, reason", [
+    (30e-9, 0.0, "must hold over the last half"),
+    (1e-9, 0.15, "must hold over the last half"),
+], ids=["slow tail", "ripple that never dies"])
+def test_settle_unsettled_fails(tmp_path, tau_down, ripple, reason):
+    write_settle(tmp_path, tau_down, 1e-9, ripple)
+    run = run_measure(tmp_path, "settle")
+    print(run.stderr.strip())
+    assert run.returncode != 0 and run.stdout == ""
+    assert reason in run.stderr
+
+
+def test_settle_needs_both_edges(tmp_path):
+    write_settle(tmp_path, 1e-9, 1e-9, stop=40e-9)
+    run = run_measure(tmp_path, "settle")
+    print(run.stderr.strip())
+    assert run.returncode != 0 and run.stdout == ""
+    assert "RANGE edges" in run.stderr
+
+
+def test_settle_coarse_record_fails(tmp_path):
+    write_settle(tmp_path, 1e-9, 1e-9, step=25e-12)
+    run = run_measure(tmp_path, "settle")
+    print(run.stderr.strip())
+    assert run.returncode != 0 and run.stdout == ""
+    assert "1/20 period" in run.stderr
 
 
 # broken inputs
@@ -428,8 +532,8 @@ def valid_sp(directory):
 
 
 def valid_noise(directory):
-    write_noise(directory, True)
-    return ["noise", "--temp-c", "27"], "noise_hg.dat", "inoise_spectrum"
+    write_noise_ranges(directory, True)
+    return ["noise", "--temp-c", "27"], "noise_lg.dat", "inoise_spectrum"
 
 
 def valid_tran(directory):
@@ -445,8 +549,19 @@ def valid_loop(directory):
 
 
 def valid_p1db(directory):
+    write_p1db(directory, 8.0, 0.15, "hg")
     write_p1db(directory, 2.0, 0.1)
-    return ["p1db", *P1DB_STEPS], "p1db_lg.dat", "v(rfout)"
+    return ["p1db", *P1DB_STEPS], "p1db_hg.dat", "v(rfout)"
+
+
+def valid_settle(directory):
+    write_settle(directory, 1e-9, 1e-9)
+    return ["settle"], "settle.dat", "v(rfout)"
+
+
+def valid_settle_drive(directory):
+    write_settle(directory, 1e-9, 1e-9)
+    return ["settle"], "settle.dat", "v(range_src)"
 
 
 def break_input(path, vector, fault):
@@ -470,7 +585,8 @@ def break_input(path, vector, fault):
 
 
 @pytest.mark.parametrize("fault", ["missing file", "missing vector", "garbled line", "short line", "nan"])
-@pytest.mark.parametrize("valid", [valid_sp, valid_noise, valid_tran, valid_loop, valid_p1db])
+@pytest.mark.parametrize("valid", [valid_sp, valid_noise, valid_tran, valid_loop, valid_p1db,
+                                   valid_settle, valid_settle_drive])
 def test_broken_input_fails(tmp_path, valid, fault):
     arguments, name, vector = valid(tmp_path)
     assert figures(tmp_path, *arguments)

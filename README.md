@@ -21,51 +21,56 @@ RFIN --[Lg]--rfin|      ls|--[Ls]--VSSRF   lm_d|--[Lm]--|lm_s        ld|--[Ld]--
 ```
 
 The core is drawn in Magic by layout/jonra_core.tcl from the kit's device generators, 834 x 121 um,
-and every bench simulates its extracted netlist (capacitance only). JONRA has no clocked or
-synthesised logic: the RANGE inverter is two transistors inside the core, so there is no OpenROAD
-flow, logic bench or logic fault.
+and every bench simulates its extracted netlist (capacitance only). A real-number SystemVerilog
+model, model/jonra_rnm.sv, with one committed parameter file a corner, serves system simulation.
+
+JONRA has no logic. It has no clocked or synthesised circuit, so it has no OpenROAD flow, no logic
+bench and no logic fault. The RANGE inverter is two transistors inside the core.
 
 ## Results
 
-From the sign-off run of this revision, `signoff run signoff/jonra.toml` (verdict SIGNOFF OPEN, on
-the extracted core) and `signoff run signoff/jonra_core.toml` (SIGNOFF PASS: DRC, LVS, extraction,
-area and M1's gate conductance). Worst is the worst of the corners tt, ss_hot, ss_cold and ff_cold;
-the mismatch row is 30 fixed-seed samples at ss_hot. The schematic column is the same row from
-`signoff sim signoff/jonra.toml ... --schematic`, on the leaf schematics with no wire load: the chain
-is centred on the extracted core, so the bare schematic runs high. The model does not exist yet.
+From the sign-off run of this revision, `signoff run signoff/jonra.toml` (on the extracted core) and
+`signoff run signoff/jonra_core.toml` (DRC, LVS, extraction, area and M1's gate conductance); the
+datasheet, doc/datasheet.md, gives every row with its run. Worst is the worst of the corners tt,
+ss_hot, ss_cold and ff_cold; the mismatch row is 30 fixed-seed samples at ss_hot. Source "extracted"
+is a transistor bench on the extracted core, "model" the real-number model against it. The schematic
+column is the same row from `signoff sim signoff/jonra.toml ... --schematic`, on the leaf schematics
+with no wire load: the chain is centred on the extracted core, so the bare schematic runs high.
 
-| row | limit | worst, extracted | at | schematic |
-|---|---|---|---|---|
-| s21_hg: high-gain S21, least over the band | at least 13 dB | 14.4 dB | ss_hot | 18.2 dB |
-| nf_hg: high-gain noise figure from .noise | at most 5 dB | 3.0 dB | ss_hot | 2.9 dB |
-| s11_hg: high-gain S11 | at most -7 dB | -8.4 dB | ff_cold | -8.4 dB |
-| s11_lg: low-gain S11 | at most -7 dB | -8.6 dB | ff_cold | -7.2 dB |
-| gain_step: step at 4 GHz | 10 to 14 dB | 11.8 to 12.3 dB | ff_cold, tt | 15.2 to 16.0 dB (missed) |
-| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.6 dB | ss_hot | 18.7 dB |
-| power_hg: supply power, high gain | at most 16 mW | 13.7 mW | tt | 13.7 mW |
-| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.34, 3.23 | ff_cold | 1.25, 2.69 |
-| delta_hg, delta_lg | below 1 | 0.948 | ff_cold | 0.946 |
-| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB | 18.1 dB | tt | 21.7 dB |
-| function: the same at every corner | at least 13 dB | 15.8 dB | ss_hot | 19.0 dB |
-| loop_pm_hg, loop_pm_lg: stage-2 loop | at least 45 deg | 89.3, 60.1 deg | tt | 92.8, 58.5 deg |
-| idle_hg, idle_lg: output with no input, settled | at most 100 uV | 0.0013 uV | ss_cold | 0.0011 uV |
-| model_s21_hg, model_s21_lg | at most 1 dB | not built | | pending |
-| p1db_lg (stretch): low-gain input P1dB | at least -20 dBm | -27.9 dBm, missed | tt | -28.0 dBm |
-| s22_hg (stretch): high-gain S22 | at most -10 dB | -10.3 dB | tt | -13.0 dB |
-| range_settle (stretch, later work) | at most 993.6 ns | not built | | pending |
+| row | limit | worst | at | source | schematic |
+|---|---|---|---|---|---|
+| s21_hg: high-gain S21, least over the band | at least 13 dB | 14.4 dB | ss_hot | extracted | 18.2 dB |
+| nf_hg: high-gain noise figure from .noise | at most 5 dB | 3.0 dB | ss_hot | extracted | 2.9 dB |
+| s11_hg: high-gain S11 | at most -7 dB | -8.4 dB | ff_cold | extracted | -8.4 dB |
+| s11_lg: low-gain S11 | at most -7 dB | -8.6 dB | ff_cold | extracted | -7.2 dB |
+| gain_step: step at 4 GHz, untrimmed | 10 to 14 dB | 11.8 to 12.3 dB | ff_cold, tt | extracted | 15.2 to 16.0 dB (missed) |
+| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.6 dB | ss_hot | extracted | 18.7 dB |
+| power_hg: supply power, high gain | at most 16 mW | 13.7 mW | tt | extracted | 13.7 mW |
+| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.34, 3.23 | ff_cold | extracted | 1.25, 2.69 |
+| delta_hg, delta_lg | below 1 | 0.948 | ff_cold | extracted | 0.946 |
+| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB | 18.1 dB | tt | extracted | 21.7 dB |
+| function: the same at every corner | at least 13 dB | 15.8 dB | ss_hot | extracted | 19.0 dB |
+| loop_pm_hg, loop_pm_lg: stage-2 loop | at least 45 deg | 89.3, 60.1 deg | tt | extracted | 92.8, 58.5 deg |
+| idle_hg, idle_lg: output with no input, settled | at most 100 uV | 0.0013 uV | ss_cold | extracted | 0.0011 uV |
+| model_s21_hg, model_s21_lg: model against transistors at 4 GHz | at most 1 dB | 0.06, 0.11 dB | ss_cold | model | |
+| p1db_lg (stretch): low-gain input P1dB | at least -20 dBm | -27.9 dBm, missed | tt | extracted | -28.0 dBm |
+| s22_hg (stretch): high-gain S22 | at most -10 dB | -10.3 dB | tt | extracted | -13.0 dB |
+| range_settle (stretch): output within 0.5 dB after a RANGE edge | at most 993.6 ns | 0.75 ns | ss_hot | extracted | |
 
 The project's own rows, in the same runs, all extracted: the least real part of the admittance into
 the core's rfin pin is 0.35 mS (ff_cold, above 0); the supply current at the sp operating point
 stays between 9.6 and 12.7 mA, and is 11.4 mA at tt against the project's 11.5 mA; high-gain S21 with
 the RANGE pin open is 14.5 dB at ss_hot; the crossing rows give 14.5 dB of S21 at ff, 1.08 V,
-125 C and an 11.7 dB step at ss, 125 C, res wcs. The core's area is 101,272 um2. The planted RANGE
-polarity fault, made alike in the schematic and the layout script, is caught by function_tt
-(5.93 dB against 13), and the planted layout fault by LVS. Open items are listed in signoff/pending;
-the datasheet is doc/datasheet.md.
+125 C and an 11.7 dB step at ss, 125 C, res wcs. The core's area is 101,272 um2. Three planted faults
+are caught: the RANGE polarity slip, made alike in the schematic and the layout script, by
+function_tt; the low-gain switch drawn at half its width, in both alike, by model_s21_lg; and a
+layout short by LVS. Open items are listed in signoff/pending. The low-gain compression miss is
+analysed in doc/compression.md.
 
 ## Use
 
-You need ngspice 45, xschem, Magic, KLayout with its Python module (`PYTHON_EXE`), the IHP SG13G2
+You need ngspice 45, xschem, Magic, KLayout with its Python module (`PYTHON_EXE`), Icarus Verilog 13
+for the model, the IHP SG13G2
 kit under `PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for `make plots`), and `signoff`,
 the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that every failing item is on the
@@ -83,7 +88,10 @@ Other targets: `make layout` (build/gds/jonra_core.gds from the Magic script), `
 bench at every corner), `make crossings` (sp, noise and op at the three corner crossings),
 `make headroom` (Vds over saturation of every MOS at the slow corners), `make plots` (the
 datasheet's curves and the layout plot), `make switch-loss` (high-gain loss to the low-gain switch,
-at ss_hot and ff_cold).
+at ss_hot and ff_cold), `make p1db-nodes` (each node's compression under the p1db bench's tone),
+`make model-params` (the model's parameter files from the sp, noise and p1db benches at each corner;
+CI never runs it), `make model-test` (the model's self-checking Icarus bench, part of `make test`),
+`make model-compression` and `make model-two-tone` (the model's compression curves and IIP3).
 
 ## Benches
 
@@ -96,13 +104,15 @@ vector names, complex vectors as two columns) and benches/measure.py reads them 
 | bench | analysis | figures | data files for measure.py |
 |---|---|---|---|
 | sp | .sp, 0.1 to 20 GHz in 50 MHz steps, both ranges | S21, S11, S22, step, K, delta, idd_ma, idd_lg_ma | sp_hg.dat, sp_lg.dat: S_1_1, S_2_1, S_1_2, S_2_2 |
-| noise | .noise, 3.1 to 4.8 GHz in 0.1 GHz steps | nf_hg_max_db, idd_ma | noise_hg.dat: inoise_spectrum |
+| noise | .noise, 3.1 to 4.8 GHz in 0.1 GHz steps, both ranges | nf_hg_max_db, nf_hg_4g_db, nf_lg_max_db, nf_lg_4g_db, idd_ma | noise_{hg,lg}.dat: inoise_spectrum |
 | op | .tran, 1 us from a supply ramp, both ranges, read over the last 20 ns | power_hg_mw, idle_hg_uv, idle_lg_uv, idd_drift_pct, idd_drift_lg_pct | none |
 | tran | .tran, -40 dBm 4 GHz tone from the operating point | gain_hg_db | tran_hg.dat: v(rfout) |
 | loop | .ac from 1 kHz on jonra_core, Tian's probe between its pins fb and in2 | pm_hg_deg, pm_lg_deg, idd_ma, idd_lg_ma | loop_{hg,lg}_{v,i}.dat: v(loopx), i(vloop) |
-| p1db | .tran, low gain, 4 GHz tone stepped from -45 dBm in 1 dB steps of 2 ns | ip1db_lg_dbm | p1db_lg.dat: v(rfout) |
+| p1db | .tran, 4 GHz tone in 1 dB steps of 2 ns, from -55 dBm in high gain and -45 dBm in low gain | ip1db_hg_dbm, ip1db_lg_dbm | p1db_{hg,lg}.dat: v(rfout) |
 | stage | .ac on jonra_core: admittance into its rfin pin without Lg; stage 2's input resistance at its in2 pin in both ranges, ld held at AC ground | ygate_re_min_ms, rin2_hg_ohm, rin2_lg_ohm, idd_ma | none |
 | range_open | .sp with the RANGE pin open, then driven low | range_open_v and the sp figures | as sp |
+| settle | .tran, -40 dBm 4 GHz tone while RANGE steps high to low at 5 ns and back at 45 ns (100 ps edges) | range_hg_lg_ns, range_lg_hg_ns, range_ns | settle.dat: v(rfout), v(range_src) |
+| model | command (benches/model.py): .sp at 4 GHz on the extracted core through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, both ranges, and the committed model in Icarus with a -40 dBm 4 GHz tone | s21_hg_err_db, s21_lg_err_db and the four S21 figures | model_sp_{hg,lg}.dat, written and read by the bench |
 
 The noise figure takes the 50 ohm source resistor at 290 K, whatever the corner's temperature:
 F = 1 + (inoise^2 - 4kTR) / (4k 290 R). The transient gain divides by the available power of a source
@@ -118,11 +128,12 @@ an error and no figure.
 | cells/ | leaf blocks as xschem schematics: jonra_bias, jonra_stage1, jonra_stage2, jonra_buffer |
 | netlist/ | jonra_core (the leaves, decap), jonra_top (core and inductors), jonra_ind (inductor model) |
 | layout/ | jonra_core.tcl, the Magic script that draws the core from the kit's device generators |
-| benches/ | ngspice benches, the bench fixture, measure.py for what ngspice does not measure, and crossings.toml (the sign-off configuration with the three crossing corners added) |
+| model/ | jonra_rnm.sv, the real-number model; its tone, compression and two-tone harnesses and its self-checking bench; jonra_params_CORNER.svh, generated by `make model-params` |
+| benches/ | ngspice benches, the bench fixture, measure.py for what ngspice does not measure, model.py (the model bench), crossings.toml (the sign-off configuration with the three crossing corners added) and analysis.toml (benches outside CI: p1db_nodes) |
 | signoff/ | the locked limits, the configuration of the whole LNA (jonra.toml) and of the drawn core (jonra_core.toml), and the pending list |
-| tests/ | tests of measure.py with their known-answer cases, and the planted faults (RANGE polarity in schematic and layout, a layout short) |
-| scripts/ | datasheet and layout plots, the switch-loss, split-resistor and headroom runs |
-| doc/ | datasheet with its curves, design failures, design review, corner crossings |
+| tests/ | tests of measure.py and of the model bench with their known-answer cases, the model's known-answer parameters, and the planted faults (RANGE polarity and the low-gain switch's width, each in schematic and layout, and a layout short) |
+| scripts/ | datasheet and layout plots, the model's parameter runs, the switch-loss, split-resistor, headroom and node-compression runs |
+| doc/ | datasheet with its curves, design failures, design review, corner crossings, low-gain compression |
 
 The project has no script of its own for the kit's LU.b rule (every N+ area outside a well lies
 within 20 um of a substrate tie) or for its wide-line spacing rules. The sign-off's DRC runs the

@@ -131,3 +131,18 @@ margins fell under 50 mV: the stage-2 load M4 to 19 mV and the follower's tail M
 voltage at the same width and drain capacitance, with MR4 widened to 2.1 um to hold the current; the
 follower's gate bias resistor RG went from 12.8 to 9 um, which lifts vg3 and the tail's drain by
 50 mV. M4 now keeps 82 mV and M6 75 mV at the worse slow corner.
+
+## A settling record cut at the next edge's crossing
+
+The settle bench's first measurement ended each direction's record where the next RANGE edge crossed
+half its swing. The output moves as soon as the drive starts to move, so the last period of the
+high-to-low record read 0.17 dB low at tt and bent the final value that the 0.5 dB band is taken
+about. Each direction's record now ends where the drive leaves its level, and a test with the output
+ahead of the crossing covers it.
+
+## Narrow fingers in the layout script
+
+A first try at the switch_width fault drew Msw 7 um wide in seven 1 um fingers. The layout script's
+device strips then shorted sh2 to vss, and LVS failed. Every multi-finger device of the core has
+fingers of 5 um or more, and the script does not guard against narrower ones; the fault was set at
+35 um (5 um fingers), which LVS matches.
