@@ -83,13 +83,18 @@ Cases from the plan review
    * - R10
      - A 2 mA follower clips the low-gain compression point.
      - low
-     - Follower current raised above 2 mA.
-     - Stretch row p1db_lg at tt.
+     - Follower current raised above 2 mA. The follower no longer sets the low-gain 1 dB point:
+       stage 2's input device compresses first, because stage 1's gain rises 3.5 dB in low gain
+       and M3 has less feedback around it (*JONRA low-gain compression*).
+     - Stretch row p1db_lg at tt (-27.9 dBm, missed); `make p1db-nodes`, which takes each node's
+       1 dB point under the p1db bench's tone: in low gain the follower's nodes compress only with
+       out2, whose swing is then 54 mV.
    * - R11
      - Compression sweeps would blow the CI time.
      - medium
-     - One transient with a stepped tone for the compression point; RF transients start from the
-       operating point.
+     - One transient with a stepped tone for each range's compression point; RF transients start
+       from the operating point. The whole compression curve and the two-tone test run on the
+       model (`make model-compression`, `make model-two-tone`), outside CI.
      - CI wall time printed by .ci/run.
    * - R12
      - RANGE has no defined level when open.

@@ -36,7 +36,9 @@ def analyse(folder, mode, vdd):
     powers = START_DBM[mode] + np.arange(STEPS)
 
     # fundamental of each node at each step, and its 1 dB point against the first step
-    print(f"== {mode}: input power where each node's gain from the source has fallen 1 dB")
+    incident = np.sqrt(2 * 50 * 1e-3 * 10 ** (START_DBM[mode] / 10))
+    print(f"== {mode}: each node's gain from the incident wave at {START_DBM[mode]:.0f} dBm, "
+          f"and the input power where it has fallen 1 dB")
     first_1db, amplitudes = {}, {}
     for node in NODES:
         amplitude = np.array([measure.fundamental(time, waves[node], FREQ, PERIODS, step_window(k)[1],
@@ -52,7 +54,8 @@ def analyse(folder, mode, vdd):
             text = f"{first_1db[node]:7.1f} dBm"
         else:
             text = f"  none (at most {np.max(compression):.2f} dB by {powers[-1]:.0f} dBm)"
-        print(f"  {node:26s} {text}")
+        small = 20 * np.log10(amplitude[0] / incident)
+        print(f"  {node:26s} {small:6.2f} dB  {text}")
     if "v(rfout)" not in first_1db:
         sys.exit(f"{mode}: rfout never falls 1 dB")
 

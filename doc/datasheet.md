@@ -97,7 +97,7 @@ extracted core, so the bare schematic runs high on gain and on the step.
 | p1db_lg (stretch, tt): low-gain input 1 dB point | at least -20 dBm | -27.9 dBm, missed | tt | extracted, p1db | -28.0 dBm |
 | s22_hg (stretch, tt): high-gain S22, most over the band | at most -10 dB | -10.33 dB | tt | extracted, sp | -12.98 dB |
 | range_settle (stretch): output within 0.5 dB after a RANGE edge | at most 993.6 ns | 0.75 ns | ss_hot | extracted, settle | |
-| supply_current (project): at the sp operating point | 7 to 13 mA | 9.6 to 12.74 mA | ss_hot, ff_cold | extracted, sp | |
+| supply_current (project): at the sp operating point | 7 to 13 mA | 9.63 to 12.74 mA | ss_cold, ff_cold | extracted, sp | |
 | supply_current_tt (project) | at most 11.5 mA (tt) | 11.40 mA | tt | extracted, sp | |
 | range_open (project): high-gain S21, RANGE pin open | at least 13 dB | 14.45 dB | ss_hot | extracted, range_open | |
 | s21_hg_ff_low_hot (project): S21 at ff, 1.08 V, 125 C | at least 13 dB | 14.52 dB | ff_cold at 1.08 V, 125 C | extracted, sp | 18.32 dB |
@@ -145,9 +145,10 @@ from the p1db bench's stepped tone).
 | ss_cold | 18.38 / 6.12 dB | 1.42 / 2.15 dB | -27.1 / -30.2 dBm |
 | ff_cold | 19.58 / 7.75 dB | 1.32 / 1.83 dB | -25.0 / -27.8 dBm |
 
-Low gain compresses at a lower input than high gain: stage 1's gain rises by about 8.8 dB in low
-gain, and stage 2's input transistor compresses first. *JONRA low-gain compression* (doc/) gives the
-run and why the stretch row p1db_lg stays open.
+Low gain compresses at a lower input than high gain: stage 1's gain rises by 3.5 dB in low gain,
+and stage 2's input transistor, with less feedback around it, compresses first. *JONRA low-gain
+compression* (doc/) gives the run, three attempts at a mend, and why the stretch row p1db_lg stays
+open.
 
 ## The real-number model
 

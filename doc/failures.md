@@ -146,3 +146,12 @@ A first try at the switch_width fault drew Msw 7 um wide in seven 1 um fingers. 
 device strips then shorted sh2 to vss, and LVS failed. Every multi-finger device of the core has
 fingers of 5 um or more, and the script does not guard against narrower ones; the fault was set at
 35 um (5 um fingers), which LVS matches.
+
+## A low-gain compression mend forecast from resistances alone
+
+Stage 2's input resistance rises from 342 to 1522 ohm in low gain, and with Ld's 1.58 kohm of loss
+that forecast an 8.8 dB rise of stage 1's gain, and a low-gain 1 dB point near -19 dBm once a second
+switched shunt on in2 held stage 1's load. The rise is 3.5 dB at 4 GHz (`make p1db-nodes`): Ld's
+tank is off resonance there and Cc1 divides. The second shunt gave -24.3 dBm. Moving the whole shunt
+to in2 gave -14.9 dBm at a cost in binding margin, so the row stays open (*JONRA low-gain
+compression*).
