@@ -30,7 +30,8 @@ bench and no logic fault. The RANGE inverter is two transistors inside the core.
 ## Results
 
 From the sign-off run of this revision, `signoff run signoff/jonra.toml` (on the extracted core) and
-`signoff run signoff/jonra_core.toml` (DRC, LVS, extraction, area and M1's gate conductance); the
+`signoff run signoff/jonra_core.toml` (DRC, LVS, extraction, area and M1's gate conductance), both
+of which end SIGNOFF PASS; the
 datasheet, doc/datasheet.md, gives every row with its run. Worst is the worst of the corners tt,
 ss_hot, ss_cold and ff_cold; the mismatch row is 30 fixed-seed samples at ss_hot. Source "extracted"
 is a transistor bench on the extracted core, "model" the real-number model against it. The schematic

@@ -48,8 +48,9 @@ that the loop can be opened for a stability test. netlist/jonra_top.spice shows 
 
 RANGE is a static control. A weak long-channel pull-up holds an open pin high, so an unconnected pin
 gives high gain (high-gain S21 with the pin open is 14.5 dB least over the band at ss_hot, the same
-as a driven pin). The low-gain shunt carries no DC current, so RANGE moves no bias point, and the
-output settles within 0.75 ns of a RANGE edge (row range_settle below). The gain step is untrimmed:
+as a driven pin). The low-gain shunt carries no DC current, so RANGE moves no bias point: the
+output envelope comes within 0.5 dB of its final value at most 0.75 ns after a RANGE edge (row
+range_settle below), and a tail of up to 0.3 dB then fades with a time constant near 10 ns. The gain step is untrimmed:
 it is 11.8 to 12.3 dB over the corners, as drawn, with no trim.
 
 ## Operating conditions
@@ -115,7 +116,9 @@ The gain step is untrimmed: the figures above are the drawn core's, and no trim 
 it.
 
 The core's area is 101,272 um2 (834 x 121 um), the sign-off's area figure for jonra_core. The core
-passes the kit's full DRC deck with no error and matches its schematic in LVS.
+passes the kit's full DRC deck with no error and matches its schematic in LVS. Both sign-off
+configurations, signoff/jonra.toml and signoff/jonra_core.toml, end SIGNOFF PASS; the stretch row
+p1db_lg is missed and gates nothing.
 
 The specification gives the LNA a budget of about 7 mA. The settled supply current is 11.4 mA at tt
 (13.7 mW): stage 1 draws about 5.2 mA, stage 2 and the buffer about 3 mA each, and the bias about
