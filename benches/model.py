@@ -35,11 +35,17 @@ set wr_singlescale
 set wr_vecnames
 
 * high gain
+op
+let idd_ma = -1000*i(vdd)
+print idd_ma
 sp lin 3 3.9G 4.1G
 wrdata model_sp_hg.dat S_2_1
 
 * low gain
 alter vrange dc=0
+op
+let idd_lg_ma = -1000*i(vdd)
+print idd_lg_ma
 sp lin 3 3.9G 4.1G
 wrdata model_sp_lg.dat S_2_1
 .endc
@@ -115,6 +121,23 @@ def read_model_log(text):
     return figures
 
 
+def read_supply(text):
+    """Supply current in mA at each range's operating point, from the ngspice log."""
+    currents = []
+    for name in ("idd_ma", "idd_lg_ma"):
+        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise BenchError(f"ngspice printed {name} {len(values)} times, not once")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise BenchError(f"{name} = '{values[0]}' is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} = {values[0]} is not finite")
+        currents.append((name, value))
+    return currents
+
+
 def error_db(model, transistors):
     """|model - transistors| in dB."""
     error = abs(model - transistors)
@@ -146,7 +169,8 @@ def run(command, directory, log):
 
 
 def transistor_s21(directory, header, netlist):
-    """S21 in dB at 4 GHz in both ranges, from one ngspice run on the extracted core."""
+    """S21 in dB at 4 GHz in both ranges and the supply currents, from one ngspice run on the
+    extracted core."""
     for path in (header, netlist):
         if not path or not os.path.isfile(path):
             raise BenchError(f"no file '{path}' from signoff")
@@ -165,7 +189,8 @@ def transistor_s21(directory, header, netlist):
     errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
     if errors:
         raise BenchError("ngspice reported: " + "; ".join(errors[:5]))
-    return {mode: db(read_s21(os.path.join(directory, f"model_sp_{mode}.dat"))) for mode in MODES}
+    s21 = {mode: db(read_s21(os.path.join(directory, f"model_sp_{mode}.dat"))) for mode in MODES}
+    return s21, read_supply(text)
 
 
 def model_s21(directory, corner):
@@ -190,9 +215,9 @@ def main():
 
         # the model first: a missing parameter file needs no simulation
         model = model_s21(directory, corner)
-        transistors = transistor_s21(directory, os.environ.get("SIGNOFF_HEADER"),
-                                     os.environ.get("SIGNOFF_NETLIST"))
-        results = figures(transistors, model)
+        transistors, supply = transistor_s21(directory, os.environ.get("SIGNOFF_HEADER"),
+                                             os.environ.get("SIGNOFF_NETLIST"))
+        results = figures(transistors, model) + supply
     except BenchError as error:
         sys.exit(f"model.py: {error}")
     for name, value in results:

@@ -143,3 +143,22 @@ def test_no_environment():
     run = run_bench({})
     assert run.returncode != 0
     assert "SIGNOFF_CORNER" in run.stderr
+
+
+# supply current from the ngspice log
+
+def test_supply_known_answer():
+    text = "Circuit: x\nidd_ma = 1.139740e+01\nNote: y\nidd_lg_ma = 1.139810e+01\n"
+    assert model_bench.read_supply(text) == [("idd_ma", 11.3974), ("idd_lg_ma", 11.3981)]
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("idd_ma = 1.1e+01\n", "idd_lg_ma 0 times"),
+    ("idd_ma = 1.1e+01\nidd_ma = 1.2e+01\nidd_lg_ma = 1.1e+01\n", "idd_ma 2 times"),
+    ("idd_ma = 1.1e+O1\nidd_lg_ma = 1.1e+01\n", "not a number"),
+    ("idd_ma = nan\nidd_lg_ma = 1.1e+01\n", "not finite"),
+], ids=["missing", "twice", "garbled", "nan"])
+def test_supply_garbled_log(text, reason):
+    with pytest.raises(BenchError, match=reason):
+        model_bench.read_supply(text)
+

@@ -113,7 +113,7 @@ vector names, complex vectors as two columns) and benches/measure.py reads them 
 | stage | .ac on jonra_core: admittance into its rfin pin without Lg; stage 2's input resistance at its in2 pin in both ranges, ld held at AC ground | ygate_re_min_ms, rin2_hg_ohm, rin2_lg_ohm, idd_ma | none |
 | range_open | .sp with the RANGE pin open, then driven low | range_open_v and the sp figures | as sp |
 | settle | .tran, -40 dBm 4 GHz tone while RANGE steps high to low at 5 ns and back at 45 ns (100 ps edges) | range_hg_lg_ns, range_lg_hg_ns, range_ns | settle.dat: v(rfout), v(range_src) |
-| model | command (benches/model.py): .sp at 4 GHz on the extracted core through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, both ranges, and the committed model in Icarus with a -40 dBm 4 GHz tone | s21_hg_err_db, s21_lg_err_db and the four S21 figures | model_sp_{hg,lg}.dat, written and read by the bench |
+| model | command (benches/model.py): .sp at 4 GHz on the extracted core through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, both ranges, and the committed model in Icarus with a -40 dBm 4 GHz tone | s21_hg_err_db, s21_lg_err_db, the four S21 figures, idd_ma, idd_lg_ma | model_sp_{hg,lg}.dat, written and read by the bench |
 
 The noise figure takes the 50 ohm source resistor at 290 K, whatever the corner's temperature:
 F = 1 + (inoise^2 - 4kTR) / (4k 290 R). The transient gain divides by the available power of a source
