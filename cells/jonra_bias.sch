@@ -24,7 +24,7 @@ spiceprefix=X
 C {lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 -320 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 120 -320 0 1 {name=l3 sig_type=std_logic lab=vss}
-T {cascode diode: MN1 Vds = MN0 Vds} 140 -390 0 0 0.25 0.25 {}
+T {cascode diode, MN0's size: MN1 Vds = MN0 Vds} 140 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MN0
 l=1u
 w=50u
@@ -58,7 +58,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 680 -320 0 0 {name=l9 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 820 -320 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {cascode of MN1} 840 -390 0 0 0.25 0.25 {}
+T {cascode of MN1, MN1's size} 840 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -160 0 0 {name=MN1
 l=1u
 w=10u
@@ -103,7 +103,8 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1820 -350 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -290 0 0 {name=l21 sig_type=std_logic lab=vb2}
-T {to vdd: ripple rides on vb2} 1840 -395 0 0 0.25 0.25 {}
+T {1.35 pF to vdd, ripple rides on vb2;
+pole near 34 MHz with MR4's 3.4 kohm} 1840 -395 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -480 0 0 {name=MP1
 l=0.5u
 w=200u
@@ -114,7 +115,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -530 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 -480 0 0 {name=l23 sig_type=std_logic lab=pm}
-T {50 uA} 2240 -550 0 0 0.25 0.25 {}
+T {50 uA: 5:1 of MP0, 200 against 40 um} 2240 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -160 0 0 {name=MR1
 l=0.13u
 w=4.1u
@@ -148,7 +149,8 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 2520 -190 0 0 {name=l29 sig_type=std_logic lab=nr1}
 C {lab_pin.sym} 2520 -130 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {replica node decoupling} 2540 -235 0 0 0.25 0.25 {}
+T {0.6 pF: pole near 160 MHz
+with MR1's 1.6 kohm} 2540 -235 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -480 0 0 {name=MP2
 l=0.5u
 w=200u
@@ -159,7 +161,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3120 -530 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3080 -480 0 0 {name=l32 sig_type=std_logic lab=pm}
-T {50 uA} 3240 -550 0 0 0.25 0.25 {}
+T {50 uA: 5:1 of MP0, 200 against 40 um} 3240 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -160 0 0 {name=MR6
 l=0.2u
 w=2.37u
@@ -180,7 +182,8 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 3520 -190 0 0 {name=l36 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 3520 -130 0 0 {name=l37 sig_type=std_logic lab=vss}
-T {tail gate decoupling} 3540 -235 0 0 0.25 0.25 {}
+T {1.35 pF: pole near 57 MHz
+with MR6's 2.1 kohm} 3540 -235 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 3820 -420 0 0 {name=RC
 w=0.5u
 l=11.2u
@@ -243,7 +246,8 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 5200 -190 0 0 {name=l52 sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 5200 -130 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {follower gate decoupling} 5220 -235 0 0 0.25 0.25 {}
+T {0.6 pF: pole near 58 MHz
+with vg3's 4.6 kohm} 5220 -235 0 0 0.25 0.25 {}
 N 20 -350 20 -370 {lab=iref}
 N 20 -320 120 -320 {lab=vss}
 N 20 -130 20 -110 {lab=vss}

@@ -103,7 +103,8 @@ N 0 -230 0 -250 {lab=vcas}
 C {lab_pin.sym} 0 -250 0 1 {name=l21 sig_type=std_logic lab=vcas}
 N 0 -170 0 -150 {lab=vss}
 C {lab_pin.sym} 0 -150 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {cascode gate decoupling
+T {cascode gate decoupling, 1.35 pF: 29 ohm at
+4 GHz, pole near 21 MHz with vcas's 5.7 kohm
 (bottom plate on vss)} -60 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 700 100 2 0 {name=Cc1
 model=cap_cmim
