@@ -18,7 +18,7 @@ set num_threads=1
 
 * high gain, 1 us from the ramp
 * M1's bias starts through the 10 kohm gate resistor and the input DC block: the supply current
-* comes within 0.5 % of its final value about 460 ns after the ramp at tt and 560 ns at ss_cold
+* comes within 0.5 % of its final value about 510 ns after the ramp starts at tt and 650 ns at ss_cold
 tran 20p 1u uic
 let psupply = -v(vdd_src)*i(vdd)
 let isupply = -i(vdd)

@@ -129,7 +129,8 @@ pending list, and the project row supply_current_tt holds the current at 11.5 mA
 
 The power and idle rows are read over the last 20 ns of a 1 us run from a supply ramp. M1's bias
 starts through the 10 kohm gate resistor and the 4.5 pF input DC block, so the supply current comes
-within 0.5 % of its final value about 520 ns after the ramp at tt and 660 ns at ss_cold.
+within 0.5 % of its final value about 510 ns after the ramp starts at tt and 650 ns at ss_cold (the
+op bench's supply current on the extracted core, written out once outside CI).
 
 Three corner crossings (ss at 125 C with res wcs, ff at -40 C with res bcs, ff at 1.08 V and 125 C)
 were run once on the extracted core (`make crossings`); every binding row holds at each, and the two

@@ -55,8 +55,8 @@ The 10 kohm gate resistor and the 4.5 pF input DC block settle M1's bias with a 
 current at the end of a 300 ns run. The vcas and vg3 legs now run at 25 uA and the gate resistor is
 at its least of 10 kohm, yet at 300 ns the supply current was still about 5 % low at tt and 13 % low
 at ss_cold, and the idle outputs read microvolts of the drift through the output DC block. The op
-bench now runs 1 us and reads at its end: the current is within 0.5 % of its final value 520 ns
-after the ramp at tt and 660 ns at ss_cold, and the bench prints the drift between its last two
+bench now runs 1 us and reads at its end: on the extracted core the current is within 0.5 % of its
+final value about 510 ns after the ramp starts at tt and 650 ns at ss_cold, and the bench prints the drift between its last two
 20 ns windows.
 
 ## The de-Q resistor across Ld as an RC line
