@@ -5,7 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
-BENCHES := sp noise op tran loop p1db stage range_open settle model
+BENCHES := sp noise op tran loop p1db range_open settle model
+CORE_BENCHES := stage
 PYTHON ?= python3
 PYTEST_ARGS ?=
 
@@ -56,21 +57,28 @@ build/lvs/%.spice: cells/%.sch
 	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' -o $(@D) -N $(@F) $<
 	@grep -q '^.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
-# every bench at the typical corner
-sim: netlist
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench"; \
-	  signoff sim signoff/jonra.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
-
-# every bench at every corner, each into a folder of its own
+# every bench at the typical corner, and at every corner, each into a folder of its own; the stage
+# bench is the drawn core's (signoff/jonra_core.toml). signoff sim exits 1 when a row misses at the
+# corner asked, so each run is kept, and a run that prints no figure line stops here.
+RUNS := $(BENCHES:%=jonra:%) $(CORE_BENCHES:%=jonra_core:%)
 CORNERS := tt ss_hot ss_cold ff_cold
-corners: netlist
-	@for bench in $(BENCHES); do for corner in $(CORNERS); do \
-	  echo "== $$bench $$corner"; \
-	  signoff sim signoff/jonra.toml $$bench --corner $$corner --samples 0 \
-	    --out build/signoff/$${bench}_$$corner || exit 1; \
-	done; done
+define RUN_BENCHES
+for run in $(RUNS); do for corner in $(1); do \
+  config=$${run%%:*}; bench=$${run#*:}; \
+  echo "== $$bench $$corner"; \
+  log=build/signoff/$${bench}_$$corner.log; mkdir -p build/signoff; \
+  signoff sim signoff/$$config.toml $$bench --corner $$corner --samples 0 \
+    --out build/signoff/$${bench}_$$corner > $$log 2>&1; \
+  cat $$log; \
+  grep -Eq "^$$bench $$corner: [a-z0-9_]+=" $$log || exit 1; \
+done; done
+endef
+
+sim: netlist layout
+	@$(call RUN_BENCHES,tt)
+
+corners: netlist layout
+	@$(call RUN_BENCHES,$(CORNERS))
 
 # the corner crossings, outside CI: sp, noise and op at each, figures in build/crossings/summary.txt
 CROSSINGS := ss_hot_wcs ff_cold_bcs ff_hot_low
@@ -83,7 +91,7 @@ crossings: netlist
 	  log=build/crossings/$${bench}_$$corner.log; \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$${bench}_$$corner > $$log 2>&1; \
-	  grep -q "^$$bench $$corner:" $$log || { cat $$log; exit 1; }; \
+	  grep -Eq "^$$bench $$corner: [a-z0-9_]+=" $$log || { cat $$log; exit 1; }; \
 	  grep -E "^($$bench $$corner:|row )" $$log >> build/crossings/summary.txt; \
 	done; done
 	@cat build/crossings/summary.txt

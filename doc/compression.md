@@ -50,13 +50,13 @@ low-gain shunt holds out2 so low that no output swing limits it. In high gain, t
 follower, with the 299 mV swing at out2 and g5, sets the 1 dB point at -25.2 dBm; out2 there stays
 within 1 dB up to -22.6 dBm, with about 200 mV on in2.
 
-Two things put low gain's 1 dB point under high gain's. Stage 1's gain rises 3.5 dB in low gain
-(ld: 20.7 to 24.2 dB), because stage 2's input resistance, the feedback resistor over one plus
-stage 2's gain, rises from 342 to 1522 ohm (stage bench at ff_cold, finding R5 of the design
-review); Ld's tank is off resonance at 4 GHz and Cc1 divides the rise, so it is 3.5 dB and not the
-8.8 dB that the two resistances alone would give. And M3 compresses at a smaller gate swing in low
-gain (166 mV) than in high gain (about 200 mV), where the larger gain around the feedback resistor
-linearises it.
+Two things put low gain's 1 dB point under high gain's. Stage 1's gain rises 3.5 dB in low gain (ld:
+20.7 to 24.2 dB), because stage 2's input resistance, the feedback resistor over one plus stage 2's
+gain, rises from 407 to 1711 ohm (stage bench at tt; 342 to 1522 ohm at ff_cold, finding R5 of the
+design review); Ld's tank is off resonance at 4 GHz and Cc1 divides the rise, so it is 3.5 dB and
+not the about 8 dB that the two resistances alone would give. And M3 compresses at a smaller gate
+swing in low gain (166 mV) than in high gain (about 200 mV), where the larger gain around the
+feedback resistor linearises it.
 
 ## Three attempts
 

@@ -149,8 +149,8 @@ fingers of 5 um or more, and the script does not guard against narrower ones; th
 
 ## A low-gain compression mend forecast from resistances alone
 
-Stage 2's input resistance rises from 342 to 1522 ohm in low gain, and with Ld's 1.58 kohm of loss
-that forecast an 8.8 dB rise of stage 1's gain, and a low-gain 1 dB point near -19 dBm once a second
+Stage 2's input resistance rises from 342 to 1522 ohm in low gain at ff_cold (stage bench), and with
+Ld's 1.58 kohm of loss that forecast an 8.8 dB rise of stage 1's gain, and a low-gain 1 dB point near -19 dBm once a second
 switched shunt on in2 held stage 1's load. The rise is 3.5 dB at 4 GHz (`make p1db-nodes`): Ld's
 tank is off resonance there and Cc1 divides. The second shunt gave -24.3 dBm. Moving the whole shunt
 to in2 gave -14.9 dBm at a cost in binding margin, so the row stays open (*JONRA low-gain
