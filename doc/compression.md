@@ -54,7 +54,7 @@ Two things put low gain's 1 dB point under high gain's. Stage 1's gain rises 3.5
 20.7 to 24.2 dB), because stage 2's input resistance, the feedback resistor over one plus stage 2's
 gain, rises from 407 to 1711 ohm (stage bench at tt; 342 to 1522 ohm at ff_cold, finding R5 of the
 design review); Ld's tank is off resonance at 4 GHz and Cc1 divides the rise, so it is 3.5 dB and
-not the about 8 dB that the two resistances alone would give. And M3 compresses at a smaller gate
+not the 8 dB or so that the two resistances alone would give. And M3 compresses at a smaller gate
 swing in low gain (166 mV) than in high gain (about 200 mV), where the larger gain around the
 feedback resistor linearises it.
 
