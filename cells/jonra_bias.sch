@@ -107,18 +107,18 @@ T {1.35 pF to vdd, ripple rides on vb2;
 pole near 34 MHz with MR4's 3.4 kohm} 1840 -395 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -480 0 0 {name=MP1
 l=0.5u
-w=200u
-ng=10
+w=480u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 -530 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 -480 0 0 {name=l23 sig_type=std_logic lab=pm}
-T {50 uA: 5:1 of MP0, 200 against 40 um} 2240 -550 0 0 0.25 0.25 {}
+T {120 uA: 12:1 of MP0, 480 against 40 um; 5 mA in M1} 2240 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -160 0 0 {name=MR1
 l=0.13u
-w=4.1u
+w=10u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -126,7 +126,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -110 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 -160 0 0 {name=l25 sig_type=std_logic lab=nr1}
-T {M1 replica, 1:102} 2240 -230 0 0 0.25 0.25 {}
+T {M1 replica: one of M1's own 10 um fingers, 1:42} 2240 -230 0 0 0.25 0.25 {}
 C {lab_pin.sym} 2120 -320 0 1 {name=l26 sig_type=std_logic lab=nr1}
 C {sg13g2_pr/rppd.sym} 2520 -320 0 0 {name=R1
 w=0.5u

@@ -157,3 +157,41 @@ C {lab_pin.sym} 660 200 0 0 {name=l29 sig_type=std_logic lab=range}
 N 720 230 720 250 {lab=vss}
 C {lab_pin.sym} 720 250 0 1 {name=l30 sig_type=std_logic lab=vss}
 N 720 200 720 230 {lab=vss}
+C {sg13g2_pr/rsil.sym} 1050 0 0 0 {name=Rsh2
+w=1u
+l=20u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 1050 -30 1050 -50 {lab=in2}
+C {lab_pin.sym} 1050 -50 0 1 {name=l31 sig_type=std_logic lab=in2}
+N 1050 30 1050 50 {lab=sh3}
+C {lab_pin.sym} 1050 50 0 1 {name=l32 sig_type=std_logic lab=sh3}
+T {input shunt, low gain: cuts the step ahead of M3} 990 70 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1050 200 0 0 {name=Csh3
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X}
+N 1050 170 1050 150 {lab=sh3}
+C {lab_pin.sym} 1050 150 0 1 {name=l33 sig_type=std_logic lab=sh3}
+N 1050 230 1050 250 {lab=sh4}
+C {lab_pin.sym} 1050 250 0 1 {name=l34 sig_type=std_logic lab=sh4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 400 0 0 {name=Msw2
+l=0.13u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 1070 370 1070 350 {lab=sh4}
+C {lab_pin.sym} 1070 350 0 1 {name=l35 sig_type=std_logic lab=sh4}
+N 1030 400 1010 400 {lab=rangeb}
+C {lab_pin.sym} 1010 400 0 0 {name=l36 sig_type=std_logic lab=rangeb}
+N 1070 430 1070 450 {lab=vss}
+C {lab_pin.sym} 1070 450 0 1 {name=l37 sig_type=std_logic lab=vss}
+N 1070 400 1070 430 {lab=vss}
+T {input shunt switch, source at vss} 990 470 0 0 0.3 0.3 {layer=8}
