@@ -128,6 +128,12 @@ p1db-nodes: netlist layout
 switch-loss: netlist
 	scripts/switch_loss.sh
 
+# the kit's RF MOS mode (rfmode=1) on M1, M2, M3 and M5 against the baseband model, on the
+# schematic at ss_hot: the error of every extracted run, which Magic cannot give rfmode
+.PHONY: rfmode
+rfmode: netlist
+	scripts/rfmode.sh
+
 # the model's parameters from sp, noise and p1db at each corner, outside CI (design review C2)
 .PHONY: model-params
 model-params: netlist layout
