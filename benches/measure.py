@@ -11,6 +11,7 @@ T_REFERENCE = 290.0
 SLACK_HZ = 1e6
 BAND_HZ = (3.1e9, 4.8e9)
 BAND_STEP_HZ = 0.1e9
+STEP_HZ = (3.1e9, 4e9, 4.8e9)
 STABILITY_HZ = (0.1e9, 20e9)
 LOOP_START_MAX_HZ = 10e3
 SAMPLES_PER_PERIOD = 128
@@ -183,7 +184,7 @@ def phase_margin_deg(freq, gain, path):
 
 
 def measure_sp(options):
-    s21_4g = {}
+    s21_at = {}
     worst = {}
     for mode in ("hg", "lg"):
         table = read_table(options.dir, f"sp_{mode}.dat")
@@ -194,7 +195,7 @@ def measure_sp(options):
         stable = span(freq, *STABILITY_HZ, path)
         k, delta = rollett(s11[stable], s12[stable], s21[stable], s22[stable])
 
-        s21_4g[mode] = db(s21[point(freq, 4e9, path)])
+        s21_at[mode] = {target: db(s21[point(freq, target, path)]) for target in STEP_HZ}
         worst[mode] = {
             "s21_min": np.min(db(s21[inside])),
             "s11_max": np.max(db(s11[inside])),
@@ -204,11 +205,13 @@ def measure_sp(options):
         }
     return [
         ("s21_hg_min_db", worst["hg"]["s21_min"]),
-        ("s21_hg_4g_db", s21_4g["hg"]),
-        ("s21_lg_4g_db", s21_4g["lg"]),
+        ("s21_hg_4g_db", s21_at["hg"][4e9]),
+        ("s21_lg_4g_db", s21_at["lg"][4e9]),
         ("s11_hg_max_db", worst["hg"]["s11_max"]),
         ("s11_lg_max_db", worst["lg"]["s11_max"]),
-        ("step_4g_db", s21_4g["hg"] - s21_4g["lg"]),
+        ("step_4g_db", s21_at["hg"][4e9] - s21_at["lg"][4e9]),
+        ("step_3g1_db", s21_at["hg"][3.1e9] - s21_at["lg"][3.1e9]),
+        ("step_4g8_db", s21_at["hg"][4.8e9] - s21_at["lg"][4.8e9]),
         ("s22_hg_max_db", worst["hg"]["s22_max"]),
         ("k_hg_min", worst["hg"]["k_min"]),
         ("k_lg_min", worst["lg"]["k_min"]),
@@ -290,8 +293,9 @@ def measure_p1db(options):
         fail("need --n-steps of 2 or more, and positive --p-step and --tstep")
     if options.periods / options.freq > options.tstep:
         fail("--periods do not fit in one step")
-    return [("ip1db_hg_dbm", input_1db_dbm(options, "hg", options.p_start_hg)),
-            ("ip1db_lg_dbm", input_1db_dbm(options, "lg", options.p_start_lg))]
+    high = input_1db_dbm(options, "hg", options.p_start_hg)
+    low = input_1db_dbm(options, "lg", options.p_start_lg)
+    return [("ip1db_hg_dbm", high), ("ip1db_lg_dbm", low), ("ip1db_delta_db", low - high)]
 
 
 # Period k ends k + 1 periods after start; every period lies wholly inside start to stop.

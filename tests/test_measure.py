@@ -206,6 +206,29 @@ def test_sp_series_resistor(tmp_path):
     assert got["delta_hg_max"] == pytest.approx(1 / 3, rel=1e-3)
 
 
+# series C: |S21|^2 = 1 / (1 + (1 / (2 pi f C 2 Z0))^2), so the step falls across the band
+def series_cap_step_db(freq, farad=0.5e-12):
+    return 10 * math.log10(1 + (1 / (2 * math.pi * freq * farad * 100)) ** 2)
+
+
+def test_sp_step_across_the_band(tmp_path):
+    ngspice("sp_thru.cir", tmp_path)
+    ngspice("sp_series_cap.cir", tmp_path)
+    got = figures(tmp_path, "sp")
+    print(got)
+    for name, freq in (("step_3g1_db", 3.1e9), ("step_4g_db", 4e9), ("step_4g8_db", 4.8e9)):
+        assert got[name] == pytest.approx(series_cap_step_db(freq), abs=0.01)
+
+    # swap the ranges: every step changes sign
+    (tmp_path / "sp_hg.dat").rename(tmp_path / "thru.dat")
+    (tmp_path / "sp_lg.dat").rename(tmp_path / "sp_hg.dat")
+    (tmp_path / "thru.dat").rename(tmp_path / "sp_lg.dat")
+    got = figures(tmp_path, "sp")
+    print(got)
+    for name, freq in (("step_3g1_db", 3.1e9), ("step_4g_db", 4e9), ("step_4g8_db", 4.8e9)):
+        assert got[name] == pytest.approx(-series_cap_step_db(freq), abs=0.01)
+
+
 @pytest.mark.parametrize("hg_rising", [True, False], ids=["hg rising", "hg falling"])
 def test_sp_worst_at_either_end(tmp_path, hg_rising):
     sweeps = {"hg": write_sp(tmp_path, "hg", hg_rising), "lg": write_sp(tmp_path, "lg", not hg_rising)}
@@ -224,8 +247,9 @@ def test_sp_worst_at_either_end(tmp_path, hg_rising):
         if mode == "hg":
             assert got["s21_hg_min_db"] == pytest.approx(db(sweep["S_2_1"][least_end]), abs=1e-4)
             assert got["s22_hg_max_db"] == pytest.approx(db(sweep["S_2_2"][most_end]), abs=1e-4)
-    step = db(sweeps["hg"]["S_2_1"][at_4g]) - db(sweeps["lg"]["S_2_1"][at_4g])
-    assert got["step_4g_db"] == pytest.approx(step, abs=1e-4)
+    for name, index in (("step_3g1_db", low), ("step_4g_db", at_4g), ("step_4g8_db", high)):
+        step = db(sweeps["hg"]["S_2_1"][index]) - db(sweeps["lg"]["S_2_1"][index])
+        assert got[name] == pytest.approx(step, abs=1e-4)
     assert got["s21_lg_4g_db"] == pytest.approx(db(sweeps["lg"]["S_2_1"][at_4g]), abs=1e-4)
 
 
@@ -411,24 +435,32 @@ P1DB_STEPS = ["--t0", "1e-9", "--tstep", "3e-9", "--p-start-hg", "-55", "--p-sta
               "--p-step", "0.5", "--n-steps", "50"]
 
 
-def write_p1db(directory, gain, saturation, mode="lg"):
+def write_p1db(directory, gain, saturation, mode="lg", start=P1DB_START):
     time = uneven_time(1e-9 + 50 * 3e-9, 5e-12)
     step = np.clip(np.floor((time - 1e-9) / 3e-9), 0, 49)
-    emf = tone(time, emf_amplitude(P1DB_START[mode] + 0.5 * step))
+    emf = tone(time, emf_amplitude(start[mode] + 0.5 * step))
     write_wrdata(directory / f"p1db_{mode}.dat", "time", time,
                  [("v(rfout)", saturation * np.tanh(gain * emf / saturation))])
 
 
-# the high-gain record saturates lower, so each range's own 1 dB point must come out
-def test_p1db_tanh(tmp_path):
-    cases = {"hg": (8.0, 0.15), "lg": (2.0, 0.1)}
+# each range's own 1 dB point must come out, and the delta is low gain's less high gain's, in
+# either order; each sweep starts about 20 dB below its own 1 dB point, as the bench's do
+@pytest.mark.parametrize("cases, start", [
+    ({"hg": (8.0, 0.15), "lg": (2.0, 0.1)}, {"hg": -55, "lg": -45}),
+    ({"hg": (8.0, 0.4), "lg": (2.0, 0.03)}, {"hg": -45, "lg": -55}),
+], ids=["low gain later", "low gain earlier"])
+def test_p1db_tanh(tmp_path, cases, start):
     for mode, (gain, saturation) in cases.items():
-        write_p1db(tmp_path, gain, saturation, mode)
-    got = figures(tmp_path, "p1db", *P1DB_STEPS)
-    for mode, (gain, saturation) in cases.items():
-        expected = tanh_input_1db(gain, saturation)
-        print(mode, got, "expected", expected)
-        assert got[f"ip1db_{mode}_dbm"] == pytest.approx(expected, abs=0.2)
+        write_p1db(tmp_path, gain, saturation, mode, start)
+    steps = P1DB_STEPS.copy()
+    steps[steps.index("--p-start-hg") + 1] = str(start["hg"])
+    steps[steps.index("--p-start-lg") + 1] = str(start["lg"])
+    got = figures(tmp_path, "p1db", *steps)
+    expected = {mode: tanh_input_1db(*cases[mode]) for mode in cases}
+    print(got, "expected", expected)
+    for mode in cases:
+        assert got[f"ip1db_{mode}_dbm"] == pytest.approx(expected[mode], abs=0.2)
+    assert got["ip1db_delta_db"] == pytest.approx(expected["lg"] - expected["hg"], abs=0.3)
 
 
 @pytest.mark.parametrize("linear", ["hg", "lg"])
