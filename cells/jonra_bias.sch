@@ -107,15 +107,15 @@ T {1.35 pF to vdd, ripple rides on vb2;
 pole near 34 MHz with MR4's 3.4 kohm} 1840 -395 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -480 0 0 {name=MP1
 l=0.5u
-w=480u
-ng=24
+w=440u
+ng=22
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 -530 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 -480 0 0 {name=l23 sig_type=std_logic lab=pm}
-T {120 uA: 12:1 of MP0, 480 against 40 um; 5 mA in M1} 2240 -550 0 0 0.25 0.25 {}
+T {110 uA: 11:1 of MP0, 440 against 40 um; 4.2 mA in M1 at tt} 2240 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -160 0 0 {name=MR1
 l=0.13u
 w=10u
@@ -126,8 +126,22 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -110 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 -160 0 0 {name=l25 sig_type=std_logic lab=nr1}
-T {M1 replica: one of M1's own 10 um fingers, 1:42} 2240 -230 0 0 0.25 0.25 {}
-C {lab_pin.sym} 2120 -320 0 1 {name=l26 sig_type=std_logic lab=nr1}
+T {M1 replica: one of M1's own 10 um fingers, 1:42;
+1:37 in current, as Ls's DC drop takes 8 mV of M1's Vgs} 2240 -230 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2120 -400 0 1 {name=l26 sig_type=std_logic lab=nr1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=MR2
+l=0.13u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2080 -300 0 0 {name=l_mr2_g sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2120 -300 0 1 {name=l_mr2_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 -230 0 1 {name=l_mr2_s sig_type=std_logic lab=nr2}
+T {M2 replica, one of M2's own 10 um fingers, gate vcas:
+MR1's Vds follows M1's, so M1's current holds over corners} 2240 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2520 -320 0 0 {name=R1
 w=0.5u
 l=19.5u
@@ -149,8 +163,8 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 2520 -190 0 0 {name=l29 sig_type=std_logic lab=nr1}
 C {lab_pin.sym} 2520 -130 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {0.6 pF: pole near 160 MHz
-with MR1's 1.6 kohm} 2540 -235 0 0 0.25 0.25 {}
+T {0.6 pF: pole near 390 MHz
+with MR1's 0.7 kohm} 2540 -235 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -480 0 0 {name=MP2
 l=0.5u
 w=200u
@@ -269,7 +283,8 @@ N 2120 -510 2120 -530 {lab=vdd}
 N 2120 -480 2120 -510 {lab=vdd}
 N 2120 -130 2120 -110 {lab=vss}
 N 2120 -160 2120 -130 {lab=vss}
-N 2120 -450 2120 -190 {lab=nr1}
+N 2120 -450 2120 -330 {lab=nr1}
+N 2120 -270 2120 -190 {lab=nr2}
 N 3120 -510 3120 -530 {lab=vdd}
 N 3120 -480 3120 -510 {lab=vdd}
 N 3120 -130 3120 -110 {lab=vss}

@@ -75,7 +75,7 @@ C {lab_pin.sym} 370 150 0 1 {name=l15 sig_type=std_logic lab=ls}
 N 370 100 460 100 {lab=vss}
 C {lab_pin.sym} 460 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {420 um: gate capacitance for an
-input Q near 1; 5.2 mA at tt from the mirror} 290 170 0 0 0.3 0.3 {layer=8}
+input Q near 1; 4.2 mA at tt from the mirror} 290 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 -200 0 0 {name=M2
 l=0.13u
 w=180u
@@ -91,7 +91,7 @@ N 370 -170 370 -150 {lab=lm_s}
 C {lab_pin.sym} 370 -150 0 1 {name=l19 sig_type=std_logic lab=lm_s}
 N 370 -200 460 -200 {lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {cascode, 180 um: its Vgs leaves M1 80 mV
+T {cascode, 180 um: its Vgs leaves M1 100 mV
 or more over Vdsat at 1.08 V; low impedance at Lm} 290 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Ccas
 model=cap_cmim
