@@ -115,7 +115,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -530 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2080 -480 0 0 {name=l23 sig_type=std_logic lab=pm}
-T {110 uA: 11:1 of MP0, 440 against 40 um; 4.2 mA in M1 at tt} 2240 -550 0 0 0.25 0.25 {}
+T {113 uA at tt: 11:1 of MP0, 440 against 40 um,
+with its larger Vds; 4.2 mA in M1 at tt} 2240 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -160 0 0 {name=MR1
 l=0.13u
 w=10u
@@ -141,7 +142,9 @@ C {lab_pin.sym} 2080 -300 0 0 {name=l_mr2_g sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 2120 -300 0 1 {name=l_mr2_b sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 -230 0 1 {name=l_mr2_s sig_type=std_logic lab=nr2}
 T {M2 replica, one of M2's own 10 um fingers, gate vcas:
-MR1's Vds follows M1's, so M1's current holds over corners} 2240 -390 0 0 0.25 0.25 {}
+MR1's Vds follows M1's within 50 mV, so M1 holds 3.8 to 4.5 mA
+over corners; saturated at ss_cold, in triode at tt and ff,
+because MR1's Vgs (nr1) is there near M1's Vds} 2240 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2520 -320 0 0 {name=R1
 w=0.5u
 l=19.5u
