@@ -1,8 +1,20 @@
 # JONRA core layout
+#
+# One cell, drawn with the kit's device generators: `make layout` runs this script in Magic and
+# writes build/gds/jonra_core.gds. Floorplan, bottom up, on a grid of 33 um slots (columns c0 to
+# c10, rows D3 D2 D1 L M U), each slot one 30 um cap_cmim unit:
+#   D3 D2 D1   the decap bank; the vss units (xcdec) on top, the damped units (xcdmp) below
+#   L          the bias capacitors, the damping resistor, and the bias NMOS row
+#   M          the input and output capacitors, and the bias PMOS row
+#   U          the RF capacitors, each under the devices it serves
+#   RF line    the devices in signal order: rfin enters at the left edge, rfout leaves at the right,
+#              the inductor and feedback pins sit on the top edge above their devices
+# Each RF net is a direct wire: Metal4 in the lane between row U and the RF line or inside the line,
+# Metal5 up to a pin. vss and vdd run as Metal3 buses along each row of devices and drop to the
+# decap in column c8. The bias nets alone share bars, between the two bias rows.
 
 # Sizes: one line a device, as in the schematic: name, kind, w, l, fingers or units, nets.
-# MOS nets d g s; the bulk is the row's tap strip. cap_cmim nets top bottom. Resistor nets a b.
-# w is the total width (um); each MOS is drawn with ng fingers of w/ng.
+# MOS nets d g s; the bulk is the row's tap. cap_cmim nets top bottom. Resistor nets a b.
 set devices {
     XMN0C  nmos  50     1     5   {iref iref na}
     XMN0   nmos  50     1     5   {na na vss}
@@ -12,8 +24,9 @@ set devices {
     XMR4   pmos  2.1    0.2   1   {vb2 vb2 vdd}
     XMN2   nmos  50     1     5   {vb2 na vss}
     XC4    cap   30     30    1   {vdd vb2}
-    XMP1   pmos  200    0.5   10  {nr1 pm vdd}
-    XMR1   nmos  4.1    0.13  1   {nr1 nr1 vss}
+    XMP1   pmos  440    0.5   22  {nr1 pm vdd}
+    XMR1   nmos  10     0.13  1   {nr2 nr1 vss}
+    XMR2   nmos  10     0.13  1   {nr1 vcas nr2}
     XR1    rppd  0.5    19.5  1   {nr1 vg1}
     XC1    cap   20     20    1   {nr1 vss}
     XMP2   pmos  200    0.5   10  {vb3 pm vdd}
@@ -36,10 +49,13 @@ set devices {
     XRf    rppd  0.5    9.1   1   {out2 fb}
     XRsh   rsil  6      0.63  1   {out2 sh1}
     XCsh   cap   30     30    2   {sh1 sh2}
-    XMsw   nmos  70     0.13  7   {sh2 - vss}
+    XMsw   nmos  70     0.13  7   {sh2 rangeb vss}
     XMpu   pmos  0.15   10    1   {range vss vdd}
     XMi1   pmos  4      0.13  1   {rangeb range vdd}
     XMi2   nmos  2      0.13  1   {rangeb range vss}
+    XRsh2  rsil  1      20    1   {in2 sh3}
+    XCsh3  cap   30     30    1   {sh3 sh4}
+    XMsw2  nmos  20     0.13  2   {sh4 rangeb vss}
     XCc2   cap   27.6   27.6  1   {g5 out2}
     XRg5   rppd  0.5    20    1   {g5 vg3}
     XM5    nmos  90     0.13  9   {vdd g5 s5}
@@ -50,77 +66,75 @@ set devices {
     xrdmp  rsil  10     5     1   {dmp vss}
 }
 
-# Rows, left to right: device and the gap before it (um). NAME/k is finger k of NAME alone;
-# the mirrors interleave their fingers about a common centre, with a tied-off dummy at each end
-set mos_row {
-    XR1 0  XM1 2  XRfb 3  XM2 3
-    XM3 3  XM4 5  XRf 5  XRsh 3  XM5 4  XRg5 3  XMsw 3  XM6 3
-    XMi2 3  XMi1 5  XMpu 3
-    XMN0C 4  XMNC 3
-    dummy/XMN0 3  XMN0/1 1.2  XMN2/1 1.2  XMN2/2 1.2  XMN0/2 1.2  XMN0/3 1.2  XMN1/1 1.2
-    XMN2/3 1.2  XMN2/4 1.2  XMN0/4 1.2  XMN0/5 1.2  XMN2/5 1.2  dummy/XMN0 1.2
-    dummy/XMN3 3  XMN3/1 1.2  XMN4/1 1.2  XMN4/2 1.2  XMN3/2 1.2  XMN3/3 1.2  XMN4/3 1.2
-    XMN4/4 1.2  XMN3/4 1.2  XMN3/5 1.2  XMN4/5 1.2  dummy/XMN3 1.2
-    XMR1 3  XMR6 3
-    XMR4 5  dummy/XMP1 3  XMP2/1 1.2  XMP1/1 1.2  XMP2/2 1.2  XMP1/2 1.2
-    XMP2/3 1.2  XMP1/3 1.2  XMP2/4 1.2  XMP1/4 1.2  XMP2/5 1.2  XMP1/5 1.2
-    XMP0/1 1.2  XMP0/2 1.2  XMP1/6 1.2  XMP2/6 1.2  XMP1/7 1.2  XMP2/7 1.2
-    XMP1/8 1.2  XMP2/8 1.2  XMP1/9 1.2  XMP2/9 1.2  XMP1/10 1.2  XMP2/10 1.2
-    dummy/XMP1 1.2
-    XRC 5  XRG 3
-}
-# Capacitors: name, gap, and where the stubs leave: tb = top plate left, bottom plate right
-set cap_row {
-    XCin 0 tb  XCfb 3 tb  XCc1 3 bt  XCc2 3 bt  XCsh 3 tb  XCout 3 tb
-    XCcas 4 bt  XC4 4 bt  XC1 4 bt  XC6 4 bt  XC5 4 bt
-}
+# The mirrors are drawn as units: NAME/k is unit k of NAME, of the fingers given here (one where
+# not listed), dummyK/NAME a unit of NAME tied off. Interleaved about a common centre.
+set unit_fingers {XMP1 2 XMP2 2 XMP0 2}
 
-# Channel tracks, top down: width (um) and the nets that share the track
-set tracks {
-    2.5  vdd
-    2.5  vss
-    0.8  lm_d sh2
-    0.8  ls
-    0.4  out2
-    0.8  lm_s g5
-    0.4  vg1 fb in2
-    0.8  ld s5
-    0.4  fb1 sh1 rfout
-    0.8  rfin
-    0.4  range
-    0.4  iref
-    0.4  rangeb na
-    0.4  vcas
-    0.4  vg3
-    0.4  pn
-    0.4  nr1
-    0.4  vb2
-    0.4  vb3
-    0.4  pm
+# Rows of devices, left to right: name, gap before it (um), and where drain and source leave the
+# device: ds = drain left, source right; sd = the other way; dd = both on the left
+set rf_line {
+    dummy1/XM1 0 ds  XM1 4.6 dd  dummy2/XM1 1.0 ds  XMR1 1.0 ds  dummy3/XM1 1.0 ds
+    XR1 5 ds  dummy1/XM2 4 ds  XMR2 1.0 ds  dummy2/XM2 1.0 ds  XM2 1.0 sd  XRfb 2.5 ds
+    XCc1 2 ds  XM3 3 ds  XRsh2 3 ds  XMsw2 3 ds  XM4 5 sd  XRf 5 ds  XRsh 3 ds  XMsw 3 ds
+    XMi2 3 ds  XMi1 5 ds  XMpu 3 ds  XRg5 6 ds  XM5 3 ds  XM6 3 ds
 }
-
-# Pins: on the left edge (the track runs out), over a capacitor's stub (cap),
-# over a device's stub (device and terminal d g s a b), or beside the decap (bank)
-set pins {
-    rfin cap  ls {XM1 s}  lm_d {XM1 d}  lm_s {XM2 s}  ld {XM2 d}  in2 {XM3 g}  fb {XRf b}
-    range left  iref left  rfout cap  vdd bank  vss bank
+set bias_n {
+    dummy1/XMN0 0 ds  XMN0/1 1.2 ds  XMN2/1 1.2 ds  XMN2/2 1.2 ds  XMN0/2 1.2 ds  XMN0/3 1.2 ds
+    XMN1/1 1.2 ds  XMN2/3 1.2 ds  XMN2/4 1.2 ds  XMN0/4 1.2 ds  XMN0/5 1.2 ds  XMN2/5 1.2 ds
+    dummy2/XMN0 1.2 ds
+    dummy1/XMN3 3 ds  XMN3/1 1.2 ds  XMN4/1 1.2 ds  XMN4/2 1.2 ds  XMN3/2 1.2 ds  XMN3/3 1.2 ds
+    XMN4/3 1.2 ds  XMN4/4 1.2 ds  XMN3/4 1.2 ds  XMN3/5 1.2 ds  XMN4/5 1.2 ds  dummy2/XMN3 1.2 ds
+    XMN0C 3 ds  XMNC 3 ds  XMR6 3 ds
 }
+set bias_p {
+    XRC 0 ds  XRG 3 ds  XMR4 5 ds
+    dummy1/XMP1 4 ds  XMP1/1 1.2 ds  XMP2/1 1.2 ds  XMP1/2 1.2 ds  XMP1/3 1.2 ds  XMP2/2 1.2 ds
+    XMP1/4 1.2 ds  XMP1/5 1.2 ds  XMP1/6 1.2 ds  XMP0/1 1.2 ds  XMP1/7 1.2 ds  XMP1/8 1.2 ds
+    XMP2/3 1.2 ds  XMP1/9 1.2 ds  XMP1/10 1.2 ds  XMP2/4 1.2 ds  XMP1/11 1.2 ds  XMP2/5 1.2 ds
+    dummy2/XMP1 1.2 ds
+}
+# The bias nets' bars between the two bias rows, bottom up
+set bias_bars {iref na pn vb2 vcas vg3 vb3 nr1 pm}
 
-# ---- helpers ----
+# ---- grid (um) ----
 
-# Paint one rectangle, in um
+set P 33.0
+proc colx {c} {expr {1.0 + $::P * $c + $::P / 2.0}}
+set rowy {D3 17.5 D2 50.5 D1 83.5 L 116.5 M 149.5 U 182.5}
+proc rowc {r} {dict get $::rowy $r}
+
+# ---- drawing helpers ----
+
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
 }
 
-# Paint a square contact centred on x y
 proc cut {layer x y {size 0.4}} {
     set h [expr {$size / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Draw one device cell with the kit's generator
+# Stack vias from metal level a up to level b at x y (levels 1 to 5 are Metal1 to Metal5, 6 is TopMetal1)
+proc up {x y a b {size 0.4}} {
+    for {set k $a} {$k < $b} {incr k} {
+        set s [expr {$k == 5 ? max($size, 1.4) : $size}]
+        cut via$k $x $y $s
+    }
+}
+
+# A wire through the points x0 y0 x1 y1 ..., each leg horizontal or vertical
+proc wire {layer width args} {
+    set h [expr {$width / 2.0}]
+    foreach {x0 y0} [lrange $args 0 end-2] {x1 y1} [lrange $args 2 end] {
+        if {$x1 eq ""} break
+        rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
+            [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+    }
+}
+# The same through every second point of a list: wire with a list
+proc wirel {layer width pts} {wire $layer $width {*}$pts}
+
 proc makecell {gen name params} {
     set p [dict merge [sg13g2::${gen}_defaults] $params]
     set p [sg13g2::${gen}_check $p]
@@ -133,7 +147,6 @@ proc makecell {gen name params} {
     return $name
 }
 
-# Read a label's x in a generated cell
 proc labelx {cell name} {
     load $cell -silent
     findlabel $name
@@ -141,7 +154,6 @@ proc labelx {cell name} {
     return [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
 }
 
-# Place a cell with its origin at x y
 proc place {cell inst x y {orient 0}} {
     load jonra_core -silent
     box values ${x}um ${y}um ${x}um ${y}um
@@ -150,58 +162,21 @@ proc place {cell inst x y {orient 0}} {
     } else {
         getcell $cell $orient child 0 0
     }
-    identify $inst
+    identify [string map {/ _} $inst]
 }
 
-# Record a net's reach on its track
-proc reach {net x} {
-    global span
-    if {![info exists span($net)]} {
-        set span($net) [list $x $x]
-    } else {
-        lassign $span($net) a b
-        set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    }
-}
-
-# Drop a metal3 stub from a metal2 point down to a net's track
-proc stub_m2 {net x y {width 0.4}} {
-    global track_y
-    set h [expr {$width / 2.0}]
-    set ty $track_y($net)
-    cut via2 $x $y $width
-    rect m3 [expr {$x - $h}] [expr {$ty - $h}] [expr {$x + $h}] $y
-    cut via3 $x $ty $width
-    reach $net $x
-}
-
-# Drop a metal3 stub from a metal1 point
-proc stub_m1 {net x y {width 0.4}} {
-    cut via1 $x $y $width
-    stub_m2 $net $x $y $width
-}
-
-# Raise a metal5 stub from a metal5 point up to a net's track
-proc stub_m5 {net x y {width 0.6}} {
-    global track_y
-    set h [expr {$width / 2.0}]
-    set ty $track_y($net)
-    rect m5 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$ty + $h}]
-    cut via4 $x $ty $width
-    reach $net $x
-}
+# A terminal: T(NAME.t) is {x y level}; xy NAME.t gives x y
+proc xy {term} {lrange $::T($term) 0 1}
+proc tx {term} {lindex $::T($term) 0}
+proc ty {term} {lindex $::T($term) 1}
 
 # ---- generated cells ----
 
-# Draw a MOS cell of n fingers of wf each; note where its strips fall
 proc mos_cell {key gen wf l n} {
     global first_strip pitch_of finger_width fingers cell_of
-    # Keep each finger on the 10 nm grid
     set wf [expr {round($wf * 100.0) / 100.0}]
-    # Put source and drain vias on a third or two fifths of each finger
     if {$wf >= 5} {set share 40} else {set share 30}
     set params [list w $wf l $l nf $n guard 0 conn_gates 1 viasrc +$share viadrn -$share]
-    # One finger: gate contacts on metal1 only
     if {$n == 1} {lappend params viagate 0}
     if {$wf < 0.5} {set params [list w $wf l $l nf $n guard 0 viasrc 0 viadrn 0 viagate 0]}
     set cell cell_[string map {/ _} $key]
@@ -230,428 +205,668 @@ foreach {name kind w l n nets} $devices {
     set fingers($name) $n
     set cell_of($name) cell_$name
     switch $kind {
-        nmos - pmos {
-            mos_cell $name $gen [expr {$w / double($n)}] $l $n
-        }
-        cap {
-            makecell $gen cell_$name [list w $w l $l]
-        }
+        nmos - pmos {mos_cell $name $gen [expr {$w / double($n)}] $l $n}
+        cap {makecell $gen cell_$name [list w $w l $l]}
         rppd - rsil {
             makecell $gen cell_$name [list w $w l $l guard 0 bar 0]
+            load cell_$name -silent
+            findlabel R1
+            set high_end($name) [expr {[lindex [box values] 1] > 0}]
         }
     }
 }
 
-# Single fingers for the mirrors: NAME/k is finger k of NAME, dummy/NAME a finger tied off
-foreach {key gap} $mos_row {
+# Units and dummies of the mirrors and of M1's and M2's replicas
+foreach {key gap exits} [concat $rf_line $bias_n $bias_p] {
     if {[string first / $key] < 0} continue
     lassign [split $key /] head tail
-    set base [expr {$head eq "dummy" ? $tail : $head}]
+    set dummy [string match dummy* $head]
+    set base [expr {$dummy ? $tail : $head}]
     set kind $kind_of($base)
     set kind_of($key) $kind
-    if {$head eq "dummy"} {
+    if {$dummy} {
         set rail [expr {$kind eq "pmos" ? "vdd" : "vss"}]
         set nets_of($key) [list $rail $rail $rail]
     } else {
         set nets_of($key) $nets_of($base)
     }
-    if {![info exists unit_of($base)]} {
-        mos_cell $base/unit [dict get $generator $kind] [expr {$width_of($base) / double($fingers($base))}] $length_of($base) 1
-        set unit_of($base) $base/unit
+    set nu [expr {[dict exists $unit_fingers $base] && !$dummy ? [dict get $unit_fingers $base] : 1}]
+    set ukey $base/unit$nu
+    if {![info exists cell_of($ukey)]} {
+        set wf [expr {$width_of($base) / double($fingers($base))}]
+        mos_cell $ukey [dict get $generator $kind] $wf $length_of($base) $nu
     }
     foreach v {first_strip pitch_of finger_width fingers cell_of} {
-        set ${v}($key) [set ${v}($base/unit)]
+        set ${v}($key) [set ${v}($ukey)]
     }
 }
 
 load jonra_core -silent
 
-# ---- floorplan (um) ----
+# ---- a row of devices ----
+#
+# Places the devices left to right from x, their gates' tap strip at y_strip; records each
+# terminal in T; ties sources and drains on vss or vdd to the row's buses (Metal3, at the y given);
+# draws the substrate strip under NMOS and resistors and the well over PMOS.
 
-# Channel: tracks top down from the tap strip of the MOS row
-set y_strip 0.0
-set y 0
-foreach line [split [string trim $tracks] \n] {
-    set width [lindex $line 0]
-    set nets [lrange $line 1 end]
-    if {$width >= 2} {set space 0.8} else {set space 0.5}
-    set y [expr {$y - $space - $width / 2.0}]
-    foreach net $nets {
-        set track_y($net) $y
-        set track_width($net) $width
-    }
-    set y [expr {$y - $width / 2.0}]
-}
-set y_channel_bottom $y
-set x_left 4.0
-
-# ---- MOS row ----
-
-set x $x_left
-set y_base [expr {$y_strip + 0.6}]
-set nwell_boxes {}
-set tap_boxes {}
-set placed {}
-foreach {name gap} $mos_row {
-    set kind $kind_of($name)
-    set x [expr {$x + $gap}]
-    set x_start $x
-    lassign $nets_of($name) n0 n1 n2
-    switch $kind {
-        nmos - pmos {
-            set wf $finger_width($name)
-            set n $fingers($name)
-            set pitch $pitch_of($name)
-            set yc [expr {$y_base + 1.0 + $wf / 2.0 + 0.5}]
-            # Strips sit at x0 + first_strip + i pitch
-            set xd [expr {$x + 0.4}]
-            set x0 [expr {$xd + 0.9 - $first_strip($name)}]
-            set first [expr {$x0 + $first_strip($name)}]
-            set last [expr {$first + $n * $pitch}]
-            place $cell_of($name) [string map {/ _} $name] $x0 $yc
-            if {$wf < 0.5} {
-                # Long weak device: metal1 ends, gate on the bottom poly contact
-                set ygate [expr {$yc - 0.305}]
-                rect m1 [expr {$first - 0.9 - 0.2}] [expr {$yc - 0.08}] [expr {$first - 0.05}] [expr {$yc + 0.08}]
-                stub_m1 $n0 [expr {$first - 0.9}] $yc
-                set stub_x($name,d) [expr {$first - 0.9}]
-                rect m1 [expr {$last + 0.05}] [expr {$yc - 0.08}] [expr {$last + 0.9 + 0.2}] [expr {$yc + 0.08}]
-                stub_m1 $n2 [expr {$last + 0.9}] $yc
-                set stub_x($name,s) [expr {$last + 0.9}]
-                stub_m1 $n1 [expr {($first + $last) / 2.0}] [expr {$yc - 0.6}]
-                rect m1 [expr {($first + $last) / 2.0 - 0.2}] [expr {$yc - 0.8}] [expr {($first + $last) / 2.0 + 0.2}] [expr {$yc - 0.3}]
-            } else {
-                set c [expr {$wf - 0.14}]
-                if {$wf >= 5} {set share 0.4} else {set share 0.3}
-                set pbot [expr {$wf / 2.0 - 0.235 - $share * $c}]
-                if {$n == 1} {set ptop [expr {$wf / 2.0 - 0.1}]} else {set ptop [expr {$wf / 2.0 - 0.15}]}
-                set ygate [expr {$yc - $wf / 2.0 - 0.22}]
-                # Join the drains on metal2 above the middle, the sources below
-                rect m2 [expr {$first - 1.1}] [expr {$yc + $pbot}] [expr {$last + 0.1}] [expr {$yc + $ptop}]
-                rect m2 [expr {$first - 0.1}] [expr {$yc - $ptop}] [expr {$last + 1.1}] [expr {$yc - $pbot}]
-                stub_m2 $n0 [expr {$first - 0.9}] [expr {$yc + ($pbot + $ptop) / 2.0}] 0.4
-                stub_m2 $n2 [expr {$last + 0.9}] [expr {$yc - ($pbot + $ptop) / 2.0}] 0.4
-                set stub_x($name,d) [expr {$first - 0.9}]
-                set stub_x($name,s) [expr {$last + 0.9}]
-                # Take the gate from a tab under its bottom contact
-                set xg [expr {($first + $last) / 2.0}]
-                if {$n == 1} {
-                    rect m1 [expr {$xg - 0.255}] [expr {$ygate - 0.45}] [expr {$xg + 0.255}] [expr {$ygate + 0.08}]
-                    rect m1 [expr {$xg - 0.255}] [expr {$yc + $wf / 2.0 + 0.14}] [expr {$xg + 0.255}] [expr {$yc + $wf / 2.0 + 0.34}]
-                    if {$n1 ne "-"} {stub_m1 $n1 $xg [expr {$ygate - 0.25}]}
+set taps {}
+proc row {entries x y_strip buses} {
+    global kind_of nets_of finger_width fingers pitch_of first_strip cell_of width_of length_of T taps high_end
+    set y_base [expr {$y_strip + 0.6}]
+    foreach {name gap exits} $entries {
+        set kind $kind_of($name)
+        set x [expr {$x + $gap}]
+        set x_start $x
+        lassign $nets_of($name) n0 n1 n2
+        switch $kind {
+            nmos - pmos {
+                set wf $finger_width($name)
+                set n $fingers($name)
+                set pitch $pitch_of($name)
+                set yc [expr {$y_base + 1.0 + $wf / 2.0 + 0.5}]
+                # the exits take 1.8 um on the left for each terminal that leaves there
+                set left [expr {$exits eq "ds" || $exits eq "sd" ? 1 : 2}]
+                set first [expr {$x + 0.4 + 0.9 * $left + ($left - 1) * 0.9}]
+                set x0 [expr {$first - $first_strip($name)}]
+                set last [expr {$first + $n * $pitch}]
+                place $cell_of($name) $name $x0 $yc
+                if {$wf < 0.5} {
+                    # long weak device: metal1 ends, gate on the bottom poly contact
+                    set ygate [expr {$yc - 0.305}]
+                    rect m1 [expr {$first - 1.1}] [expr {$yc - 0.08}] [expr {$first - 0.05}] [expr {$yc + 0.08}]
+                    rect m1 [expr {$last + 0.05}] [expr {$yc - 0.08}] [expr {$last + 1.1}] [expr {$yc + 0.08}]
+                    cut via1 [expr {$first - 0.9}] $yc
+                    cut via1 [expr {$last + 0.9}] $yc
+                    set T($name.d) [list [expr {$first - 0.9}] $yc 2]
+                    set T($name.s) [list [expr {$last + 0.9}] $yc 2]
+                    set xg [expr {($first + $last) / 2.0}]
+                    rect m1 [expr {$xg - 0.2}] [expr {$yc - 0.8}] [expr {$xg + 0.2}] [expr {$yc - 0.3}]
+                    cut via1 $xg [expr {$yc - 0.6}]
+                    set T($name.g) [list $xg [expr {$yc - 0.6}] 2]
                 } else {
-                    rect m2 $first [expr {$ygate - 0.45}] $last $ygate
-                    if {$n1 ne "-"} {stub_m2 $n1 $xg [expr {$ygate - 0.25}]}
-                    # Wide device: strap its top gate contacts to the bottom ones at both ends
-                    if {$n >= 20} {
-                        set ytop [expr {$yc + $wf / 2.0 + 0.22}]
-                        rect m2 $first $ytop $last [expr {$ytop + 0.45}]
-                        foreach xs [list [expr {$first + 0.4}] [expr {$last - 0.4}]] {
-                            cut via2 $xs [expr {$ytop + 0.25}]
-                            cut via2 $xs [expr {$ygate - 0.25}]
-                            rect m3 [expr {$xs - 0.2}] [expr {$ygate - 0.45}] [expr {$xs + 0.2}] [expr {$ytop + 0.45}]
+                    set c [expr {$wf - 0.14}]
+                    if {$wf >= 5} {set share 0.4} else {set share 0.3}
+                    set pbot [expr {$wf / 2.0 - 0.235 - $share * $c}]
+                    if {$n == 1} {set ptop [expr {$wf / 2.0 - 0.1}]} else {set ptop [expr {$wf / 2.0 - 0.15}]}
+                    set ygate [expr {$yc - $wf / 2.0 - 0.22}]
+                    set yd [expr {$yc + ($pbot + $ptop) / 2.0}]
+                    set ys [expr {$yc - ($pbot + $ptop) / 2.0}]
+                    # drains joined on metal2 above the middle, sources below, each out at its end
+                    switch $exits {
+                        ds {set xd [expr {$first - 0.9}]; set xs [expr {$last + 0.9}]}
+                        sd {set xd [expr {$last + 0.9}]; set xs [expr {$first - 0.9}]}
+                        dd {set xd [expr {$first - 0.9}]; set xs [expr {$first - 2.7}]}
+                    }
+                    rect m2 [expr {min($xd - 0.2, $first - 0.1)}] [expr {$yc + $pbot}] [expr {max($xd + 0.2, $last + 0.1)}] [expr {$yc + $ptop}]
+                    rect m2 [expr {min($xs - 0.2, $first - 0.1)}] [expr {$yc - $ptop}] [expr {max($xs + 0.2, $last + 0.1)}] [expr {$yc - $pbot}]
+                    # each terminal with the stretch of its metal2 bar that a stub may leave from
+                    set T($name.d) [list $xd $yd 2 [expr {min($xd, $first + 0.2)}] [expr {max($xd, $last - 0.2)}]]
+                    set T($name.s) [list $xs $ys 2 [expr {min($xs, $first + 0.2)}] [expr {max($xs, $last - 0.2)}]]
+                    set xg [expr {($first + $last) / 2.0}]
+                    if {$n == 1} {
+                        # one finger: gate tabs on metal1 below and above
+                        rect m1 [expr {$xg - 0.255}] [expr {$ygate - 0.45}] [expr {$xg + 0.255}] [expr {$ygate + 0.08}]
+                        rect m1 [expr {$xg - 0.255}] [expr {$yc + $wf / 2.0 + 0.14}] [expr {$xg + 0.255}] [expr {$yc + $wf / 2.0 + 0.34}]
+                        cut via1 $xg [expr {$ygate - 0.25}]
+                    } else {
+                        rect m2 $first [expr {$ygate - 0.45}] $last $ygate
+                        # wide device: its top gate contacts strapped to the bottom ones at both ends
+                        if {$n >= 20} {
+                            set ytop [expr {$yc + $wf / 2.0 + 0.22}]
+                            rect m2 $first $ytop $last [expr {$ytop + 0.45}]
+                            foreach xe [list [expr {$first + 0.4}] [expr {$last - 0.4}]] {
+                                cut via2 $xe [expr {$ytop + 0.25}]
+                                cut via2 $xe [expr {$ygate - 0.25}]
+                                rect m3 [expr {$xe - 0.2}] [expr {$ygate - 0.45}] [expr {$xe + 0.2}] [expr {$ytop + 0.45}]
+                            }
                         }
                     }
+                    if {$n == 1} {
+                        set T($name.g) [list $xg [expr {$ygate - 0.25}] 2]
+                    } else {
+                        set T($name.g) [list $xg [expr {$ygate - 0.25}] 2 [expr {$first + 0.3}] [expr {$last - 0.3}]]
+                    }
                 }
-                set ygate [expr {$ygate - 0.25}]
+                set x_end [expr {$last + 1.3}]
+                if {$exits eq "sd" || $exits eq "ds"} {set x_end [expr {max($x_end, $last + 1.3)}]}
+                lappend taps [list [expr {$x - 1.8}] [expr {$x_end + 1.8}] $y_strip [expr {$kind eq "pmos" ? "n" : "p"}] \
+                    [expr {$yc + $wf / 2.0 + 2.2}]]
             }
-            set gate_x($name) [expr {($first + $last) / 2.0}]
-            set stub_x($name,g) $gate_x($name)
-            set gate_y($name) $ygate
-            set x_end [expr {$last + 1.3}]
-            if {$kind eq "pmos"} {
-                lappend nwell_boxes [list [expr {$x - 1.8}] [expr {$x_end + 1.8}] [expr {$yc + $wf / 2.0 + 2.2}]]
-                lappend placed [list $x_start $x_end n]
-            } else {
-                lappend tap_boxes [list [expr {$x - 1.8}] [expr {$x_end + 1.8}]]
-                lappend placed [list $x_start $x_end p]
+            rppd - rsil {
+                set l $length_of($name)
+                set xc [expr {$x + 0.4 + $l / 2.0 + 0.6}]
+                set yc [expr {$y_base + max(1.6, $width_of($name) / 2.0 + 1.2)}]
+                # turned so that the first terminal (label R1) lies on the left: Magic turns clockwise
+                place cell_$name $name $xc $yc [expr {$high_end($name) ? 270 : 90}]
+                set t [expr {$l / 2.0 + ($kind eq "rsil" ? 0.2 : 0.24)}]
+                set hw [expr {$width_of($name) / 2.0 + 0.3}]
+                foreach xe [list [expr {$xc - $t}] [expr {$xc + $t}]] {
+                    rect m2 [expr {$xe - 0.3}] [expr {$yc - $hw}] [expr {$xe + 0.3}] [expr {$yc + $hw}]
+                }
+                set T($name.a) [list [expr {$xc - $t}] $yc 2]
+                set T($name.b) [list [expr {$xc + $t}] $yc 2]
+                set x_end [expr {$xc + $t + 0.6}]
+                lappend taps [list [expr {$x - 1.8}] [expr {$x_end + 1.8}] $y_strip p 0]
             }
-            set x $x_end
+            cap {
+                # a single unit in the row, its centre on the row's devices
+                set w $width_of($name)
+                set xc [expr {$x + 0.6 + $w / 2.0}]
+                set yc [expr {$y_base + 0.9 + $w / 2.0}]
+                place cell_$name ${name}_1 $xc $yc
+                set unit($name) [list $xc $yc $w]
+                set ::capu($name,0,0) [list $xc $yc]
+                set ::capgeom($name) [list $w 1 1]
+                set x_end [expr {$xc + $w / 2.0 + 0.6}]
+            }
         }
-        rppd - rsil {
-            set l $length_of($name)
-            set xc [expr {$x + 0.4 + $l / 2.0 + 0.6}]
-            # Lift a wide resistor clear of the tap strip
-            set yc [expr {$y_base + max(1.6, $width_of($name) / 2.0 + 1.2)}]
-            place cell_$name $name $xc $yc 90
-            set t [expr {$l / 2.0 + 0.24}]
-            if {$kind eq "rsil"} {set t [expr {$l / 2.0 + 0.2}]}
-            set hw [expr {$width_of($name) / 2.0 + 0.3}]
-            foreach xs [list [expr {$xc - $t}] [expr {$xc + $t}]] {
-                rect m2 [expr {$xs - 0.3}] [expr {$yc - $hw}] [expr {$xs + 0.3}] [expr {$yc + $hw}]
+        # supplies straight to the row's buses
+        set terms [expr {$kind in {nmos pmos} ? {d g s} : {a b}}]
+        if {$kind ne "cap"} {
+            foreach t $terms net [list $n0 $n1 $n2] {
+                if {$t ne "" && [dict exists $buses $net]} {drop $buses $net {*}[xy $name.$t]}
             }
-            stub_m2 $n0 [expr {$xc - $t}] $yc 0.6
-            stub_m2 $n1 [expr {$xc + $t}] $yc 0.6
-            set stub_x($name,a) [expr {$xc - $t}]
-            set stub_x($name,b) [expr {$xc + $t}]
-            set x_end [expr {$xc + $t + 0.6}]
-            lappend tap_boxes [list [expr {$x - 1.8}] [expr {$x_end + 1.8}]]
-            lappend placed [list $x_start $x_end p]
-            set x $x_end
         }
+        set x $x_end
+    }
+    return $x
+}
+
+# A drop from a metal2 point to a row's bus: Metal3, or Metal4 where it crosses the other bus
+proc drop {buses net x y {from 2}} {
+    set yb [dict get $buses $net]
+    set between 0
+    dict for {other yo} $buses {
+        if {$other ne $net && $yo > min($y, $yb) && $yo < max($y, $yb)} {set between 1}
+    }
+    if {!$between} {
+        up $x $y $from 3
+        wire m3 0.4 $x $y $x $yb
+    } else {
+        up $x $y $from 4
+        wire m4 0.4 $x $y $x $yb
+        cut via3 $x $yb
     }
 }
-set x_mos_end $x
 
-# ---- RANGE switch gate ----
-# The inverter's output rangeb drives the shunt switch's gate.
-stub_m2 rangeb $gate_x(XMsw) $gate_y(XMsw)
-
-# ---- ties ----
-
-# Merge neighbouring tap boxes of one kind into strips
-proc merge {boxes} {
-    set out {}
-    foreach b [lsort -real -index 0 $boxes] {
-        lassign $b a z
-        if {[llength $out] && $a <= [lindex $out end 1] + 6.0} {
-            lset out end 1 [expr {max([lindex $out end 1], $z)}]
+# Ties: a substrate strip under each NMOS and resistor group, an n-well with its strip over each
+# PMOS group; neighbouring boxes of one kind merge. Each strip meets its bus through a Metal3 (vss)
+# or Metal4 (vdd) drop at both ends.
+proc ties {buses} {
+    global taps
+    set groups {}
+    foreach b [lsort -real -index 0 $taps] {
+        lassign $b a z ys k top
+        if {[llength $groups] && [lindex $groups end 3] eq $k && $a <= [lindex $groups end 1] + 6.0} {
+            lset groups end 1 [expr {max([lindex $groups end 1], $z)}]
+            lset groups end 4 [expr {max([lindex $groups end 4], $top)}]
         } else {
-            lappend out [list $a $z]
+            lappend groups [list $a $z $ys $k $top]
         }
     }
-    return $out
-}
-
-# Substrate ties: a ptap strip under each NMOS and resistor group, tied to vss
-foreach b [merge $tap_boxes] {
-    lassign $b a z
-    set a [expr {$a + 0.4}]
-    set z [expr {$z - 0.4}]
-    rect psd $a [expr {$y_strip - 0.1}] $z [expr {$y_strip + 0.6}]
-    rect m1 $a $y_strip $z [expr {$y_strip + 0.5}]
-    rect psc [expr {$a + 0.2}] [expr {$y_strip + 0.15}] [expr {$z - 0.2}] [expr {$y_strip + 0.35}]
-}
-# Tie each strip to its rail between devices: mid-gap, or beside a change of well
-set rail {p vss n vdd}
-set before {-100 -100 x}
-foreach next [concat $placed [list [list 1e6 1e6 x]]] {
-    lassign $before a0 z0 w0
-    lassign $next a1 z1 w1
-    if {$w0 eq $w1} {
-        stub_m1 [dict get $rail $w0] [expr {($z0 + $a1) / 2.0}] [expr {$y_strip + 0.25}]
-    } else {
-        if {$w0 ne "x"} {stub_m1 [dict get $rail $w0] [expr {$z0 + 0.9}] [expr {$y_strip + 0.25}]}
-        if {$w1 ne "x"} {stub_m1 [dict get $rail $w1] [expr {$a1 - 0.9}] [expr {$y_strip + 0.25}]}
+    # keep p and n groups apart
+    for {set i 1} {$i < [llength $groups]} {incr i} {
+        set prev [lindex $groups [expr {$i - 1}]]
+        set this [lindex $groups $i]
+        if {[lindex $prev 3] ne [lindex $this 3] && [lindex $this 0] < [lindex $prev 1] + 1.0} {
+            set mid [expr {([lindex $prev 1] + [lindex $this 0]) / 2.0}]
+            lset groups [expr {$i - 1}] 1 [expr {$mid - 0.6}]
+            lset groups $i 0 [expr {$mid + 0.6}]
+        }
     }
-    set before $next
-}
-
-# Well ties: an nwell over each PMOS group, an ntap strip along its foot, tied to vdd
-set pgroups {}
-foreach b $nwell_boxes {
-    lassign $b a z top
-    lappend pgroups [list $a $z $top]
-}
-set merged {}
-foreach b [lsort -real -index 0 $pgroups] {
-    lassign $b a z top
-    if {[llength $merged] && $a <= [lindex $merged end 1] + 6.0} {
-        lset merged end 1 [expr {max([lindex $merged end 1], $z)}]
-        lset merged end 2 [expr {max([lindex $merged end 2], $top)}]
-    } else {
-        lappend merged [list $a $z $top]
+    foreach g $groups {
+        lassign $g a z ys k top
+        if {$k eq "p"} {
+            rect psd [expr {$a + 0.4}] [expr {$ys - 0.1}] [expr {$z - 0.4}] [expr {$ys + 0.6}]
+            rect m1 [expr {$a + 0.4}] $ys [expr {$z - 0.4}] [expr {$ys + 0.5}]
+            rect psc [expr {$a + 0.6}] [expr {$ys + 0.15}] [expr {$z - 0.6}] [expr {$ys + 0.35}]
+            foreach xt [list [expr {$a + 0.9}] [expr {$z - 0.9}]] {
+                drop $buses vss $xt [expr {$ys + 0.25}] 1
+            }
+        } else {
+            rect nwell [expr {$a - 0.2}] [expr {$ys - 0.4}] [expr {$z + 0.2}] $top
+            rect nsd [expr {$a + 0.3}] [expr {$ys - 0.1}] [expr {$z - 0.3}] [expr {$ys + 0.6}]
+            rect m1 [expr {$a + 0.3}] $ys [expr {$z - 0.3}] [expr {$ys + 0.5}]
+            rect nsc [expr {$a + 0.5}] [expr {$ys + 0.15}] [expr {$z - 0.5}] [expr {$ys + 0.35}]
+            foreach xt [list [expr {$a + 0.9}] [expr {$z - 0.9}]] {
+                drop $buses vdd $xt [expr {$ys + 0.25}] 1
+            }
+        }
     }
-}
-foreach b $merged {
-    lassign $b a z top
-    rect nwell [expr {$a - 0.2}] [expr {$y_strip - 0.4}] [expr {$z + 0.2}] $top
-    foreach yt [list $y_strip [expr {$top - 1.1}]] {
-        if {$yt > $y_strip && $top - $y_strip < 15} continue
-        rect nsd [expr {$a + 0.3}] [expr {$yt - 0.1}] [expr {$z - 0.3}] [expr {$yt + 0.6}]
-        rect m1 [expr {$a + 0.3}] $yt [expr {$z - 0.3}] [expr {$yt + 0.5}]
-        rect nsc [expr {$a + 0.5}] [expr {$yt + 0.15}] [expr {$z - 0.5}] [expr {$yt + 0.35}]
-    }
+    set taps {}
 }
 
-# ---- capacitor row ----
-
-# Arrays of more than one unit stand two high; the stubs leave from the top row
-set y_cap_top [expr {$y_channel_bottom - 1.0}]
-set x $x_left
-foreach {name gap side} $cap_row {
-    set x [expr {$x + $gap}]
-    lassign $nets_of($name) top bottom
+# ---- capacitor arrays ----
+#
+# NAME at centre xc yc, cols x rows units at a pitch of w + 3 um (or the slot pitch), both plates
+# joined to their neighbours: bottom plates on Metal5, top plates on TopMetal1.
+proc caps {name xc yc cols rows {pitch 0} {first 1} {inst ""}} {
+    global width_of capu capgeom
     set w $width_of($name)
-    set n $fingers($name)
-    set pitch [expr {$w + 3.0}]
-    set rows [expr {$n > 1 ? 2 : 1}]
-    set cols [expr {($n + $rows - 1) / $rows}]
-    set y0 [expr {$y_cap_top - 6.0 - $w / 2.0}]
-    for {set i 0} {$i < $n} {incr i} {
-        set r [expr {$i % $rows}]
-        set c [expr {$i / $rows}]
-        set xc [expr {$x + 0.6 + $w / 2.0 + $c * $pitch}]
-        set yc [expr {$y0 - $r * $pitch}]
-        place cell_$name ${name}_[expr {$i + 1}] $xc $yc
-        # Join the unit to its neighbours on the left and above, both plates
-        if {$c > 0} {
-            set xg [expr {$xc - $pitch / 2.0}]
-            rect m5 [expr {$xg - 2.0}] [expr {$yc - 4.0}] [expr {$xg + 2.0}] [expr {$yc + 4.0}]
-            rect m6 [expr {$xg - 2.5}] [expr {$yc - 4.0}] [expr {$xg + 2.5}] [expr {$yc + 4.0}]
-        }
-        if {$r > 0} {
-            set yg [expr {$yc + $pitch / 2.0}]
-            rect m5 [expr {$xc - 4.0}] [expr {$yg - 2.0}] [expr {$xc + 4.0}] [expr {$yg + 2.0}]
-            rect m6 [expr {$xc - 4.0}] [expr {$yg - 2.5}] [expr {$xc + 4.0}] [expr {$yg + 2.5}]
+    if {$pitch == 0} {set pitch [expr {$w + 3.0}]}
+    if {$inst eq ""} {set inst $name}
+    set k $first
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            set x [expr {$xc + ($c - ($cols - 1) / 2.0) * $pitch}]
+            set y [expr {$yc - ($r - ($rows - 1) / 2.0) * $pitch}]
+            place cell_$name ${inst}_$k $x $y
+            set capu($inst,$r,$c) [list $x $y]
+            if {$c > 0} {
+                set xg [expr {$x - $pitch / 2.0}]
+                set reach [expr {($pitch - $w) / 2.0 + 0.6}]
+                rect m5 [expr {$xg - $reach}] [expr {$y - 4.0}] [expr {$xg + $reach}] [expr {$y + 4.0}]
+                rect m6 [expr {$xg - $reach - 0.5}] [expr {$y - 4.0}] [expr {$xg + $reach + 0.5}] [expr {$y + 4.0}]
+            }
+            if {$r > 0} {
+                set yg [expr {$y + $pitch / 2.0}]
+                set reach [expr {($pitch - $w) / 2.0 + 0.6}]
+                rect m5 [expr {$x - 4.0}] [expr {$yg - $reach}] [expr {$x + 4.0}] [expr {$yg + $reach}]
+                rect m6 [expr {$x - 4.0}] [expr {$yg - $reach - 0.5}] [expr {$x + 4.0}] [expr {$yg + $reach + 0.5}]
+            }
+            incr k
         }
     }
-    set x_first [expr {$x + 0.6 + $w / 2.0}]
-    set x_last [expr {$x_first + ($cols - 1) * $pitch}]
-    if {$side eq "bt"} {
-        set xb [expr {$x_first - $w / 2.0 + 1.5}]
-        set xt [expr {$x_last + $w / 2.0 - 3.0}]
-    } else {
-        set xt [expr {$x_first - $w / 2.0 + 3.0}]
-        set xb [expr {$x_last + $w / 2.0 - 1.5}]
-    }
-    # Bottom plate: a metal5 stub
-    stub_m5 $bottom $xb [expr {$y0 + $w / 2.0 - 0.5}]
-    # Top plate: a TopMetal1 tab up to a metal5 island
-    set yi [expr {$y0 + $w / 2.0 + 0.6 + 0.8}]
-    rect m6 [expr {$xt - 1.1}] [expr {$y0 + $w / 2.0 - 2.0}] [expr {$xt + 1.1}] [expr {$yi + 2.2}]
-    rect m5 [expr {$xt - 1.1}] $yi [expr {$xt + 1.1}] [expr {$yi + 2.2}]
-    cut via5 $xt [expr {$yi + 1.1}] 1.4
-    stub_m5 $top $xt [expr {$yi + 1.1}]
-    set cap_stub($top) $xt
-    set cap_stub($bottom) $xb
-    set x_end [expr {$x + 1.2 + $w + ($cols - 1) * $pitch}]
-    set x $x_end
+    set capgeom($inst) [list $w $rows $cols]
 }
-set x_cap_end $x
 
-# ---- decap block, at the right ----
+# A plate's landing on Metal4, off unit r c of a capacitor, on its side (n s e w), at an offset
+# along that side from the unit's centre. The bottom plate reaches out on Metal5; the top plate
+# reaches out on TopMetal1 to a Metal5 island. Returns the Metal4 point.
+proc plate {inst r c which side {offset 0} {reach 2.0}} {
+    global capu capgeom
+    lassign $capu($inst,$r,$c) x y
+    set w [lindex $capgeom($inst) 0]
+    set e [expr {$w / 2.0 + 0.6}]
+    switch $side {
+        n {set dx 0; set dy 1}
+        s {set dx 0; set dy -1}
+        e {set dx 1; set dy 0}
+        w {set dx -1; set dy 0}
+    }
+    # a point along the side, and the normal out of it
+    set px [expr {$x + $dx * $e + ($dx == 0 ? $offset : 0)}]
+    set py [expr {$y + $dy * $e + ($dy == 0 ? $offset : 0)}]
+    if {$which eq "bottom"} {
+        set qx [expr {$px + $dx * ($reach + 0.6)}]
+        set qy [expr {$py + $dy * ($reach + 0.6)}]
+        wire m5 1.2 [expr {$px - $dx * 0.6}] [expr {$py - $dy * 0.6}] $qx $qy
+        cut via4 $qx $qy 0.8
+        return [list $qx $qy]
+    }
+    # top plate: TopMetal1 from inside the plate to an island 0.8 um clear of the bottom plate
+    set ix [expr {$px + $dx * (0.8 + 1.5)}]
+    set iy [expr {$py + $dy * (0.8 + 1.5)}]
+    wire m6 2.2 [expr {$px - $dx * 2.0}] [expr {$py - $dy * 2.0}] $ix $iy
+    set qx [expr {$ix + $dx * ($reach + 1.0)}]
+    set qy [expr {$iy + $dy * ($reach + 1.0)}]
+    wire m5 2.2 $ix $iy $ix $iy
+    wire m5 0.8 $ix $iy $qx $qy
+    cut via5 $ix $iy 1.4
+    cut via4 $qx $qy 0.8
+    return [list $qx $qy]
+}
 
-# Three rows of units; under the end of the MOS row only the lower two.
-# The vss units fill the bottom row from the left, the damping resistor follows them.
-set x_decap [expr {$x_cap_end + 8.0}]
-set y_decap_top 5.6
-set unit_pitch 33.0
-set cols 14
-set slots {}
-set count_plain 0
-set count_damped 0
-for {set c 0} {$c < $cols} {incr c} {
-    set xc [expr {$x_decap + 15.6 + $c * $unit_pitch}]
-    for {set r 0} {$r < 3} {incr r} {
-        if {$r == 0 && $xc - 16.0 < $x_mos_end + 2.0} continue
-        if {$r == 2 && $c < 10} {
-            lappend slots [list xcdec [incr count_plain] $r $c]
-        } elseif {!($r == 2 && $c == 10) && $count_damped < 24} {
-            lappend slots [list xcdmp [incr count_damped] $r $c]
+# ================= floorplan =================
+
+# ---- decap bank: rows D1 (xcdec, vss, but for c10) and D2, D3 (xcdmp, damped), one damped unit in L c10 ----
+set k_dec 1
+set k_dmp 1
+foreach r {D1 D2 D3} {
+    for {set c 0} {$c < 11} {incr c} {
+        if {$r eq "D1" && $c < 10} {
+            caps xcdec [colx $c] [rowc $r] 1 1 0 $k_dec xcdec_$k_dec
+            set slot($r,$c) xcdec_$k_dec
+            incr k_dec
+        } else {
+            caps xcdmp [colx $c] [rowc $r] 1 1 0 $k_dmp xcdmp_$k_dmp
+            set slot($r,$c) xcdmp_$k_dmp
+            incr k_dmp
         }
     }
 }
-foreach s $slots {
-    lassign $s name k r c
-    set xc [expr {$x_decap + 15.6 + $c * $unit_pitch}]
-    set yc [expr {$y_decap_top - 15.6 - $r * $unit_pitch}]
-    place cell_$name ${name}_$k $xc $yc
-    set slot($r,$c) $name
-    set slotx($r,$c) $xc
-    set sloty($r,$c) $yc
-}
-# Join top plates to every neighbour on TopMetal1 (all vdd)
+caps xcdmp [colx 10] [rowc L] 1 1 0 $k_dmp xcdmp_$k_dmp
+set slot(L,10) xcdmp_$k_dmp
+# join the bank: top plates (vdd) to every neighbour, bottom plates of one net
+set order {L D1 D2 D3}
 foreach key [array names slot] {
     lassign [split $key ,] r c
-    set xc $slotx($r,$c)
-    set yc $sloty($r,$c)
-    if {[info exists slot($r,[expr {$c + 1}])]} {
-        rect m6 [expr {$xc + 14}] [expr {$yc - 5}] [expr {$xc + 19}] [expr {$yc + 5}]
-    }
-    if {[info exists slot([expr {$r + 1}],$c)]} {
-        rect m6 [expr {$xc - 5}] [expr {$yc - 19}] [expr {$xc + 5}] [expr {$yc - 14}]
-    }
-    # Join bottom plates of one net on metal5
-    if {[info exists slot($r,[expr {$c + 1}])] && $slot($r,[expr {$c + 1}]) eq $slot($r,$c)} {
-        rect m5 [expr {$xc + 14}] [expr {$yc - 10}] [expr {$xc + 19}] [expr {$yc - 6}]
-    }
-    if {[info exists slot([expr {$r + 1}],$c)] && $slot([expr {$r + 1}],$c) eq $slot($r,$c)} {
-        rect m5 [expr {$xc + 6}] [expr {$yc - 19}] [expr {$xc + 10}] [expr {$yc - 14}]
+    set x [colx $c]
+    set y [rowc $r]
+    set right "$r,[expr {$c + 1}]"
+    set below "[lindex $order [expr {[lsearch $order $r] + 1}]],$c"
+    foreach {nb horiz} [list $right 1 $below 0] {
+        if {![info exists slot($nb)]} continue
+        set same [expr {[string range $slot($nb) 0 4] eq [string range $slot($key) 0 4]}]
+        if {$horiz} {
+            rect m6 [expr {$x + 14}] [expr {$y - 5}] [expr {$x + 19}] [expr {$y + 5}]
+            if {$same} {rect m5 [expr {$x + 14}] [expr {$y - 10}] [expr {$x + 19}] [expr {$y - 6}]}
+        } else {
+            rect m6 [expr {$x - 5}] [expr {$y - 19}] [expr {$x + 5}] [expr {$y - 14}]
+            if {$same} {rect m5 [expr {$x + 6}] [expr {$y - 19}] [expr {$x + 10}] [expr {$y - 14}]}
+        }
     }
 }
-# Damping resistor in the free slot below the last damped unit
-set xr [expr {$slotx(1,10)}]
-set yr [expr {$sloty(1,10) - $unit_pitch}]
+# the damping resistor in slot L c9: its left end down to the vss unit below, its right end to the
+# damped unit in L c10, which joins the damped bank through D1 c10
+set xr [colx 9]
+set yr [rowc L]
 place cell_xrdmp xrdmp $xr $yr 90
-set t [expr {2.5 + 0.2}]
-# Tie its left end to the vss bank, its right end up to the damped bank
-rect m2 [expr {$xr - $t - 0.5}] [expr {$yr - 0.9}] [expr {$xr - $t + 0.5}] [expr {$yr + 0.9}]
-rect m2 [expr {$xr + $t - 0.5}] [expr {$yr - 0.9}] [expr {$xr + $t + 0.5}] [expr {$yr + 0.9}]
-foreach {xs} [list [expr {$xr - $t}] [expr {$xr + $t}]] {
-    cut via2 $xs $yr 0.8
-    cut via3 $xs $yr 0.8
-    cut via4 $xs $yr 0.8
+set t 2.7
+foreach xe [list [expr {$xr - $t}] [expr {$xr + $t}]] {
+    rect m2 [expr {$xe - 0.5}] [expr {$yr - 5.4}] [expr {$xe + 0.5}] [expr {$yr + 5.4}]
+    up $xe $yr 2 5 0.8
 }
-rect m5 [expr {$slotx(2,9) + 10}] [expr {$yr - 1.0}] [expr {$xr - $t + 0.4}] [expr {$yr + 1.0}]
-rect m5 [expr {$xr + $t - 0.4}] [expr {$yr - 1.0}] [expr {$xr + $t + 1.5}] [expr {$yr + 1.0}]
-rect m5 [expr {$xr + $t + 0.5}] [expr {$yr - 1.0}] [expr {$xr + $t + 1.5}] [expr {$sloty(1,10) - 12}]
+rect m5 [expr {$xr - $t - 0.6}] [expr {[rowc D1] + 14}] [expr {$xr - $t + 0.6}] [expr {$yr + 1.0}]
+rect m5 [expr {$xr + $t - 0.6}] [expr {$yr - 1.0}] [expr {[colx 10] - 14}] [expr {$yr + 1.0}]
 
-# Feed the bank: vss track to the vss plates on metal5, vdd track to the top plates
-set xf [expr {$x_decap - 3.0}]
-rect m5 [expr {$xf - 1.0}] [expr {$sloty(2,0) - 4}] [expr {$xf + 1.0}] [expr {$track_y(vss) + 1.5}]
-cut via4 $xf $track_y(vss) 1.6
-rect m5 [expr {$xf - 1.0}] [expr {$sloty(2,0) - 4}] [expr {$slotx(2,0) - 10}] [expr {$sloty(2,0) + 4}]
-reach vss $xf
-set xv [expr {$x_decap - 6.5}]
-cut via4 $xv $track_y(vdd) 1.6
-rect m5 [expr {$xv - 1.0}] [expr {$track_y(vdd) - 1.0}] [expr {$xv + 1.0}] [expr {$track_y(vdd) + 1.0}]
-cut via5 $xv $track_y(vdd) 1.6
-rect m6 [expr {$xv - 1.2}] [expr {$track_y(vdd) - 1.2}] [expr {$slotx(1,0)}] [expr {$track_y(vdd) + 1.2}]
-rect m6 [expr {$slotx(1,0) - 5}] [expr {$track_y(vdd) - 1.2}] [expr {$slotx(1,0) + 5}] [expr {$sloty(1,0)}]
-reach vdd $xv
+# ---- bias capacitors in row L, c0 to c3: C4 (vdd over vb2), C6, C1, C5 (over vss) ----
+caps XC4 [colx 0] [rowc L] 1 1
+caps XC6 [colx 1] [rowc L] 1 1
+caps XC1 [colx 2] [rowc L] 1 1
+caps XC5 [colx 3] [rowc L] 1 1
+# C4's top plate to the vdd bank below; the others' bottom plates to the vss units below
+rect m6 [expr {[colx 0] - 5}] [expr {[rowc L] - 19}] [expr {[colx 0] + 5}] [expr {[rowc L] - 14}]
+foreach c {1 2 3} name {XC6 XC1 XC5} {
+    set w [lindex $capgeom($name) 0]
+    rect m5 [expr {[colx $c] + 6}] [expr {[rowc D1] + 14}] [expr {[colx $c] + 10}] [expr {[rowc L] - $w / 2.0}]
+}
 
-# ---- pins ----
+# ---- RF capacitors ----
+caps XCin [expr {([colx 0] + [colx 1]) / 2.0}] [expr {([rowc U] + [rowc M]) / 2.0}] 2 2 33.0
+caps XCfb [colx 2] [rowc U] 1 1
+caps XCcas [colx 3] [rowc U] 1 1
+caps XCsh3 [colx 4] [rowc U] 1 1
+caps XCsh [expr {([colx 5] + [colx 6]) / 2.0}] [rowc U] 2 1 33.0
+caps XCc2 [colx 7] [rowc U] 1 1
+caps XCout [expr {([colx 9] + [colx 10]) / 2.0}] [expr {([rowc U] + [rowc M]) / 2.0}] 2 2 33.0
 
-set y_top [expr {$y_strip + 26.0}]
-set x_edge 0.0
-set banks {vdd 13.5 vss 10.0}
-foreach {net side} $pins {
-    set ty $track_y($net)
-    if {[llength $side] == 2} {
-        set xp $stub_x([lindex $side 0],[lindex $side 1])
-        set side device
-    }
-    switch $side {
-        left {
-            set h [expr {$track_width($net) / 2.0}]
-            reach $net [expr {$x_edge + 0.3}]
-            box values ${x_edge}um [expr {$ty - $h}]um [expr {$x_edge + 1.0}]um [expr {$ty + $h}]um
-            label $net w metal4
+# ---- rows of devices ----
+# RF line: vss bus under it (Metal3, beside the lane), vdd bus over it
+set y_lane [expr {[rowc U] + 15.6}]
+set rf_strip [expr {$y_lane + 6.4}]
+set rf_buses [list vss [expr {$y_lane + 5.2}] vdd [expr {$rf_strip + 14.3}]]
+set y_top [expr {$rf_strip + 15.9}]
+set x_rf_end [row $rf_line 4.0 $rf_strip $rf_buses]
+ties $rf_buses
+# bias rows: NMOS with its vss bus under it, PMOS and the bias resistors with vdd and vss over it
+set n_buses {vss 105.0}
+set x_n_end [row $bias_n 135.0 108.5 $n_buses]
+ties $n_buses
+set p_buses {vdd 162.3 vss 164.6}
+set x_p_end [row $bias_p 70.0 137.0 $p_buses]
+ties $p_buses
+
+# M1's substrate ring: the row's strip below, and sides and top round M1 with its replica and dummies
+set ring_a 2.6
+set ring_z [expr {[tx dummy3/XM1.s] + 1.5}]
+foreach {x0 y0 x1 y1} [list $ring_a $rf_strip [expr {$ring_a + 0.7}] [expr {$rf_strip + 13.7}] \
+        [expr {$ring_z - 0.7}] $rf_strip $ring_z [expr {$rf_strip + 13.7}] \
+        $ring_a [expr {$rf_strip + 13.0}] $ring_z [expr {$rf_strip + 13.7}]] {
+    rect psd $x0 [expr {$y0 - 0.1}] $x1 $y1
+    rect m1 $x0 $y0 $x1 $y1
+    rect psc [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
+}
+
+# ---- supply buses and the straps to the decap (column c8) ----
+set x_vss 280.0
+set x_vdd 284.5
+dict with rf_buses {
+    wire m3 1.6 2.0 $vss [expr {$x_rf_end + 1.0}] $vss
+    wire m3 1.6 2.0 $vdd [expr {$x_rf_end + 1.0}] $vdd
+}
+wire m3 1.6 133.0 105.0 [expr {$x_n_end + 1.0}] 105.0
+wire m3 1.6 68.0 162.3 [expr {$x_vdd + 1.0}] 162.3
+wire m3 1.2 68.0 164.6 [expr {$x_vss + 1.0}] 164.6
+wire m5 4.0 $x_vss 97.0 $x_vss $y_top
+wire m6 4.0 $x_vdd 97.0 $x_vdd $y_top
+foreach y [list [dict get $rf_buses vss] 105.0 164.6] {up $x_vss $y 3 5 1.0}
+foreach y [list [dict get $rf_buses vdd] 162.3] {up $x_vdd $y 3 6 1.0}
+
+# ---- the bias nets' bars, and each bias terminal's stub to its bar ----
+set y_bar 123.4
+foreach net $bias_bars {
+    set bar($net) $y_bar
+    set y_bar [expr {$y_bar + 1.2}]
+}
+proc reach {net x} {
+    global span
+    if {![info exists span($net)]} {set span($net) [list $x $x]}
+    lassign $span($net) a b
+    set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+set stubs {}
+# A stub from a terminal to its net's bar; where another net's stub is in the way, it leaves from
+# further along the terminal's bar
+proc stub {net term} {
+    global bar stubs T
+    lassign $T($term) x0 y - lo hi
+    if {$lo eq ""} {set lo $x0; set hi $x0}
+    set y1 $bar($net)
+    foreach k {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 8 -8 10 -10} {
+        set x [expr {$x0 + 0.7 * $k}]
+        if {$x < $lo - 1e-6 || $x > $hi + 1e-6} continue
+        set free 1
+        foreach b $stubs {
+            lassign $b nb xb yb0 yb1
+            if {$nb ne $net && abs($x - $xb) < 0.7 && min($y, $y1) < $yb1 + 0.3 && $yb0 < max($y, $y1) + 0.3} {set free 0; break}
         }
-        default {
-            set h 0.3
-            if {$side eq "cap"} {
-                set xp $cap_stub($net)
-            } elseif {$side eq "bank"} {
-                set xp [expr {$x_decap - [dict get $banks $net]}]
-                set h 1.5
-            }
-            if {$side ne "cap"} {
-                cut via4 $xp $ty [expr {2 * $h}]
-                reach $net $xp
-            }
-            rect m5 [expr {$xp - $h}] $ty [expr {$xp + $h}] $y_top
-            box values [expr {$xp - $h}]um [expr {$y_top - 1.0}]um [expr {$xp + $h}]um ${y_top}um
-            label $net n metal5
-        }
+        if {$free} break
     }
+    if {!$free} {error "no room for the stub of $term"}
+    up $x $y 2 3
+    wire m3 0.4 $x $y $x $bar($net)
+    cut via3 $x $bar($net)
+    reach $net $x
+    lappend stubs [list $net $x [expr {min($y, $y1)}] [expr {max($y, $y1)}]]
+}
+foreach {name gap exits} [concat $bias_n $bias_p] {
+    set terms [expr {$kind_of($name) in {nmos pmos} ? {d g s} : {a b}}]
+    foreach t $terms net $nets_of($name) {
+        if {[info exists bar($net)]} {stub $net $name.$t}
+    }
+}
+# bias capacitors: C1 (nr1), C6 (vb3), C5 (vg3) from their top plates' sides, C4 (vb2) from its bottom plate
+lassign [plate XC1 0 0 top n 0 [expr {$bar(nr1) - [rowc L] - 10.6 - 2.3 - 1.0}]] x y; reach nr1 $x
+lassign [plate XC6 0 0 top e [expr {$bar(vb3) - [rowc L]}] 0] x y; reach vb3 $x
+lassign [plate XC5 0 0 top e 8 0] x y
+cut via3 $x $y
+wire m3 0.4 $x $y $x $bar(vg3)
+cut via3 $x $bar(vg3)
+reach vg3 $x
+lassign [plate XC4 0 0 bottom n 10 0.3] x y
+cut via3 $x $y
+wire m3 0.4 $x $y $x $bar(vb2)
+cut via3 $x $bar(vb2)
+reach vb2 $x
+# iref leaves on its bar at the left edge
+reach iref 0.5
+box values 0.5um [expr {$bar(iref) - 0.2}]um 1.5um [expr {$bar(iref) + 0.2}]um
+label iref w metal4
+port make
+
+# ---- RF wiring ----
+# Lane levels: Metal4 A and B, Metal3 C and D, between the row U capacitors and the vss bus
+set A [expr {$y_lane + 1.1}]
+set B [expr {$y_lane + 3.1}]
+set C [expr {$y_lane + 1.5}]
+set D [expr {$y_lane + 3.5}]
+set over [expr {$rf_strip + 12.8}]
+# a device terminal down (or up) to a level on Metal4
+proc m4to {term y} {
+    lassign [xy $term] x y0
+    up $x $y0 2 4
+    wire m4 0.4 $x $y0 $x $y
+}
+# the same, then onto Metal3 at that level
+proc m3at {term y} {
+    m4to $term $y
+    cut via3 [tx $term] $y
+}
+proc pin {net x y0 y1 {w 0.6}} {
+    wire m5 $w $x $y0 $x $y1
+    box values [expr {$x - $w / 2.0}]um [expr {$y1 - 0.6}]um [expr {$x + $w / 2.0}]um ${y1}um
+    label $net n metal5
     port make
 }
 
-# ---- tracks ----
+# vg1: M1's gate, the bottom plate of Cin, the top plate of Cfb and R1, on A
+m4to XM1.g $A
+m4to XR1.b $A
+wire m4 0.6 [tx XM1.g] $A [tx XR1.b] $A
+lassign [plate XCin 0 1 bottom n -8 0] x y
+wire m4 0.6 $x $y $x $A
+lassign [plate XCfb 0 0 top n -8 0] x y
+wire m4 0.4 $x $y $x $A
 
-foreach line [split [string trim $tracks] \n] {
-    set width [lindex $line 0]
-    foreach net [lrange $line 1 end] {
-        if {![info exists span($net)]} continue
-        lassign $span($net) a b
-        set h [expr {$width / 2.0}]
-        rect m4 [expr {$a - 0.3}] [expr {$track_y($net) - $h}] [expr {$b + 0.3}] [expr {$track_y($net) + $h}]
-    }
+# nr1: MR1's gate, R1, MR2's drain on D, and down to its bar between Cin and Cfb
+foreach t {XMR1.g XR1.a XMR2.d} {m3at $t $D}
+wire m3 0.4 [tx XMR1.g] $D [tx XMR2.d] $D
+set x_nr1 [expr {([colx 1] + 14.35 + [colx 2] - 15.6) / 2.0}]
+wire m3 0.4 $x_nr1 $D $x_nr1 $bar(nr1)
+cut via3 $x_nr1 $bar(nr1)
+reach nr1 $x_nr1
+
+# nr2: MR1's drain to MR2's source, over the devices
+m4to XMR1.d $over
+m4to XMR2.s $over
+wire m4 0.4 [tx XMR1.d] $over [tx XMR2.s] $over
+
+# vcas: MR2's and M2's gates to the top plate of Ccas on B; its bar feeds Ccas from below
+m4to XMR2.g $B
+m4to XM2.g $B
+lassign [plate XCcas 0 0 top n -10 0] x y
+wire m4 0.4 [tx XMR2.g] $B $x $B $x $y
+set yi [expr {[rowc U] - 15.6 - 2.3}]
+lassign [plate XCcas 0 0 top s 0 [expr {$yi - 1.0 - $bar(vcas)}]] x y
+reach vcas $x
+# Ccas's bottom plate down to the vss bus over the bias PMOS row
+set yv [dict get $p_buses vss]
+lassign [plate XCcas 0 0 bottom s 10 [expr {[rowc U] - 15.6 - 0.6 - $yv}]] x y
+cut via3 $x $y
+
+# fb1: Rfb to the bottom plate of Cfb, on A
+m4to XRfb.a $A
+lassign [plate XCfb 0 0 bottom n 13.5 0] x y
+wire m4 0.4 [tx XRfb.a] $A $x $A $x $y
+
+# ld: M2's drain, Rfb and the bottom plate of Cc1, on Metal5; its pin over M2
+up {*}[xy XM2.d] 2 5
+up {*}[xy XRfb.b] 2 5
+lassign $capu(XCc1,0,0) xc yc
+wire m5 0.8 [tx XM2.d] [ty XM2.d] [expr {$xc - 6.0}] [ty XM2.d]
+wire m5 0.6 [tx XRfb.b] [ty XRfb.b] [tx XRfb.b] [ty XM2.d]
+pin ld [tx XM2.d] [ty XM2.d] $y_top
+
+# M1's and M2's inductor pins
+up {*}[xy XM1.d] 2 5
+pin lm_d [tx XM1.d] [ty XM1.d] $y_top
+up {*}[xy XM1.s] 2 5
+pin ls [tx XM1.s] [ty XM1.s] $y_top 0.8
+up {*}[xy XM2.s] 2 5
+pin lm_s [tx XM2.s] [ty XM2.s] $y_top
+
+# in2: the top plate of Cc1 under it, M3's gate and Rsh2 on B; its pin over M3
+lassign [plate XCc1 0 0 top s 0 0] x y
+wire m4 0.4 $x $y $x $B [tx XRsh2.a] $B
+m4to XM3.g $B
+m4to XRsh2.a $B
+up {*}[xy XM3.g] 4 5
+pin in2 [tx XM3.g] [ty XM3.g] $y_top
+
+# sh3: Rsh2 to the top plate of Csh3, on B
+m4to XRsh2.b $B
+lassign [plate XCsh3 0 0 top n 8 0] x y
+wire m4 0.4 [tx XRsh2.b] $B $x $B $x $y
+
+# sh4: Msw2's drain to the bottom plate of Csh3, on A
+m4to XMsw2.d $A
+lassign [plate XCsh3 0 0 bottom n 14 0] x y
+wire m4 0.4 [tx XMsw2.d] $A $x $A $x $y
+
+# vb2: from its bar up on Metal5 between Csh3 and Csh, over to M4's gate
+set x_vb2 [expr {[colx 4] + 16.5}]
+cut via4 $x_vb2 $bar(vb2) 0.8
+reach vb2 $x_vb2
+wire m5 0.6 $x_vb2 $bar(vb2) $x_vb2 [ty XM4.g] [tx XM4.g] [ty XM4.g]
+up {*}[xy XM4.g] 2 5
+
+# out2: M3's and M4's drains, Rf and Rsh over the devices, then down beside Rg5 to the bottom plate of Cc2
+foreach t {XM3.d XM4.d XRf.a XRsh.a} {m4to $t $over}
+set x_out2 [expr {[tx XRg5.a] - 4.0}]
+lassign [plate XCc2 0 0 bottom n [expr {$x_out2 - [colx 7]}] 0] x y
+wire m4 0.5 [tx XM3.d] $over $x_out2 $over $x_out2 $y
+
+# fb: Rf's far end to its pin
+up {*}[xy XRf.b] 2 5
+pin fb [tx XRf.b] [ty XRf.b] $y_top
+
+# sh1: Rsh to the top plate of Csh; sh2: Msw's drain to its bottom plate
+m4to XRsh.b $B
+lassign [plate XCsh 0 1 top n -12 0] x y
+wire m4 0.4 [tx XRsh.b] $B $x $B $x $y
+m4to XMsw.d $A
+lassign [plate XCsh 0 1 bottom n -6 0] x y
+wire m4 0.4 [tx XMsw.d] $A $x $A $x $y
+
+# rangeb on D: the inverter's output to both switches' gates
+foreach t {XMsw2.g XMsw.g XMi2.d XMi1.d} {m3at $t $D}
+wire m3 0.4 [tx XMsw2.g] $D [tx XMi1.d] $D
+# range on C: the inverter's gates and the pull-up, and its pin
+foreach t {XMi2.g XMi1.g XMpu.d} {m3at $t $C}
+wire m3 0.4 [tx XMi2.g] $C [tx XMpu.d] $C
+up {*}[xy XMpu.d] 4 5
+pin range [tx XMpu.d] [ty XMpu.d] $y_top
+
+# g5: Rg5, M5's gate and the top plate of Cc2, on B
+m4to XRg5.a $B
+m4to XM5.g $B
+lassign [plate XCc2 0 0 top n 8 0] x y
+wire m4 0.4 [tx XRg5.a] $B [tx XM5.g] $B
+wire m4 0.4 $x $y $x $B
+
+# vg3: up from its bar on Metal5 to Rg5's far end
+set x_vg3 [tx XRg5.b]
+cut via4 $x_vg3 $bar(vg3) 0.8
+reach vg3 $x_vg3
+wire m5 0.6 $x_vg3 $bar(vg3) $x_vg3 [ty XRg5.b]
+up {*}[xy XRg5.b] 2 5
+
+# s5: M5's source and M6's drain on A to the top plate of Cout
+m4to XM5.s $A
+m4to XM6.d $A
+lassign [plate XCout 0 0 top n -14 0] x y
+wire m4 0.5 [tx XM5.s] $A $x $A $x $y
+
+# vb3: up from its bar on Metal5 beside the straps, over to M6's gate
+set x_vb3 [expr {$x_vdd + 6.0}]
+cut via4 $x_vb3 $bar(vb3) 0.8
+reach vb3 $x_vb3
+wire m5 0.6 $x_vb3 $bar(vb3) $x_vb3 [ty XM6.g] [tx XM6.g] [ty XM6.g]
+up {*}[xy XM6.g] 2 5
+
+# rfout: the bottom plate of Cout up to its pin; rfin: the top plate of Cin out to the left edge
+lassign [plate XCout 0 1 bottom n 0 0] x y
+pin rfout $x $y $y_top 1.2
+set yc [expr {([rowc U] + [rowc M]) / 2.0}]
+rect m6 0.5 [expr {$yc - 3.0}] [expr {[colx 0] - 10.0}] [expr {$yc + 3.0}]
+box values 0.5um [expr {$yc - 3.0}]um 1.5um [expr {$yc + 3.0}]um
+label rfin w metal6
+port make
+
+# supply pins on the straps at the top edge
+foreach {net x layer} [list vss $x_vss metal5 vdd $x_vdd metal6] {
+    box values [expr {$x - 2.0}]um [expr {$y_top - 1.0}]um [expr {$x + 2.0}]um ${y_top}um
+    label $net n $layer
+    port make
 }
 
-# ---- write ----
+# the bars, each over the reach of its stubs
+foreach net $bias_bars {
+    if {![info exists span($net)]} {error "bar $net has nothing on it"}
+    lassign $span($net) a b
+    wire m4 0.4 $a $bar($net) $b $bar($net)
+}
 
 select top cell
 puts "jonra_core bbox [box values]"
