@@ -425,11 +425,15 @@ proc ties {buses} {
             }
         } else {
             rect nwell [expr {$a - 0.2}] [expr {$ys - 0.4}] [expr {$z + 0.2}] $top
-            rect nsd [expr {$a + 0.3}] [expr {$ys - 0.1}] [expr {$z - 0.3}] [expr {$ys + 0.6}]
-            rect m1 [expr {$a + 0.3}] $ys [expr {$z - 0.3}] [expr {$ys + 0.5}]
-            rect nsc [expr {$a + 0.5}] [expr {$ys + 0.15}] [expr {$z - 0.5}] [expr {$ys + 0.35}]
-            foreach xt [list [expr {$a + 0.9}] [expr {$z - 0.9}]] {
-                drop $buses vdd $xt [expr {$ys + 0.25}] 1
+            # a well tie along the foot, and along the top of a well taller than 15 um
+            foreach yt [list $ys [expr {$top - 1.1}]] {
+                if {$yt > $ys && $top - $ys < 15} continue
+                rect nsd [expr {$a + 0.3}] [expr {$yt - 0.1}] [expr {$z - 0.3}] [expr {$yt + 0.6}]
+                rect m1 [expr {$a + 0.3}] $yt [expr {$z - 0.3}] [expr {$yt + 0.5}]
+                rect nsc [expr {$a + 0.5}] [expr {$yt + 0.15}] [expr {$z - 0.5}] [expr {$yt + 0.35}]
+                foreach xt [list [expr {$a + 0.9}] [expr {$z - 0.9}]] {
+                    drop $buses vdd $xt [expr {$yt + 0.25}] 1
+                }
             }
         }
     }
