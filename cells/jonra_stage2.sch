@@ -71,13 +71,14 @@ N 350 -30 350 -50 {lab=out2}
 C {lab_pin.sym} 350 -50 0 1 {name=l15 sig_type=std_logic lab=out2}
 N 350 30 350 50 {lab=sh1}
 C {lab_pin.sym} 350 50 0 1 {name=l16 sig_type=std_logic lab=sh1}
-T {low-gain shunt, 2.5 ohm with contacts (6 um wide):
-out2 - Rsh - Csh (two 30 um units, 2.7 pF) - Msw - vss;
-sets the 12 dB step, stage 2 input change included} 290 70 0 0 0.3 0.3 {layer=8}
+T {low-gain output shunt, 2.5 ohm with contacts (6 um wide):
+out2 - Rsh - Csh (two 7.7 um units, 0.2 pF) - Msw - vss;
+the capacitor sets its 5 dB of the step, so the
+rsil's and the switch's temperature drift stays small} 290 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 350 200 0 0 {name=Csh1
 model=cap_cmim
-w=30u
-l=30u
+w=7.7u
+l=7.7u
 m=1
 spiceprefix=X}
 N 350 170 350 150 {lab=sh1}
@@ -86,8 +87,8 @@ N 350 230 350 250 {lab=sh2}
 C {lab_pin.sym} 350 250 0 1 {name=l18 sig_type=std_logic lab=sh2}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Csh2
 model=cap_cmim
-w=30u
-l=30u
+w=7.7u
+l=7.7u
 m=1
 spiceprefix=X}
 N 0 970 0 950 {lab=sh1}
@@ -96,8 +97,8 @@ N 0 1030 0 1050 {lab=sh2}
 C {lab_pin.sym} 0 1050 0 1 {name=l18_csh2 sig_type=std_logic lab=sh2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 400 0 0 {name=Msw
 l=0.13u
-w=70u
-ng=7
+w=20u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -108,9 +109,9 @@ C {lab_pin.sym} 310 400 0 0 {name=l20 sig_type=std_logic lab=rangeb}
 N 370 430 370 450 {lab=vss}
 C {lab_pin.sym} 370 450 0 1 {name=l21 sig_type=std_logic lab=vss}
 N 370 400 370 430 {lab=vss}
-T {70 um switch, source at vss: full gate
-drive; its Ron centres the step over the
-corners (make switch-loss for its cost)} 290 470 0 0 0.3 0.3 {layer=8}
+T {20 um switch, source at vss: full gate
+drive; its 15 ohm is small beside Csh's
+130 ohm, and its off capacitance on out2 small} 290 470 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=Mpu
 l=10u
 w=0.15u
@@ -159,7 +160,7 @@ C {lab_pin.sym} 720 250 0 1 {name=l30 sig_type=std_logic lab=vss}
 N 720 200 720 230 {lab=vss}
 C {sg13g2_pr/rsil.sym} 1050 0 0 0 {name=Rsh2
 w=1u
-l=20u
+l=4u
 model=rsil
 body=vss
 spiceprefix=X
@@ -169,21 +170,36 @@ N 1050 -30 1050 -50 {lab=in2}
 C {lab_pin.sym} 1050 -50 0 1 {name=l31 sig_type=std_logic lab=in2}
 N 1050 30 1050 50 {lab=sh3}
 C {lab_pin.sym} 1050 50 0 1 {name=l32 sig_type=std_logic lab=sh3}
-T {input shunt, low gain: cuts the step ahead of M3} 990 70 0 0 0.3 0.3 {layer=8}
+T {low-gain input shunt, 37 ohm: with Cc1 it cuts
+in2 by 7 dB ahead of M3 (7 of the 12 dB step);
+a shorter one pulls Ld's tank into the band and
+costs s11 in low gain} 990 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1050 200 0 0 {name=Csh3
 model=cap_cmim
 w=30u
 l=30u
 m=1
 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 200 0 0 {name=Csh4
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X}
+N 1250 170 1250 150 {lab=sh3}
+C {lab_pin.sym} 1250 150 0 1 {name=l38 sig_type=std_logic lab=sh3}
+N 1250 230 1250 250 {lab=sh4}
+C {lab_pin.sym} 1250 250 0 1 {name=l39 sig_type=std_logic lab=sh4}
+T {Csh3, Csh4: two 30 um units, 2.7 pF (15 ohm),
+so the shunt is resistive and flat in band} 1190 270 0 0 0.3 0.3 {layer=8}
 N 1050 170 1050 150 {lab=sh3}
 C {lab_pin.sym} 1050 150 0 1 {name=l33 sig_type=std_logic lab=sh3}
 N 1050 230 1050 250 {lab=sh4}
 C {lab_pin.sym} 1050 250 0 1 {name=l34 sig_type=std_logic lab=sh4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 400 0 0 {name=Msw2
 l=0.13u
-w=20u
-ng=2
+w=80u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -194,4 +210,5 @@ C {lab_pin.sym} 1010 400 0 0 {name=l36 sig_type=std_logic lab=rangeb}
 N 1070 430 1070 450 {lab=vss}
 C {lab_pin.sym} 1070 450 0 1 {name=l37 sig_type=std_logic lab=vss}
 N 1070 400 1070 430 {lab=vss}
-T {input shunt switch, source at vss} 990 470 0 0 0.3 0.3 {layer=8}
+T {input shunt switch, source at vss: 80 um for
+7 ohm on, a small part of the shunt} 990 470 0 0 0.3 0.3 {layer=8}
