@@ -52,12 +52,12 @@ N 370 -170 370 -150 {lab=s5}
 C {lab_pin.sym} 370 -150 0 1 {name=l13 sig_type=std_logic lab=s5}
 N 370 -200 460 -200 {lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {source follower, 90 um at 3 mA
+T {source follower, 90 um at 2.2 mA
 into 50 ohm} 290 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 100 0 0 {name=M6
 l=0.2u
-w=110u
-ng=11
+w=80u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -68,8 +68,8 @@ C {lab_pin.sym} 310 100 0 0 {name=l16 sig_type=std_logic lab=vb3}
 N 370 130 370 150 {lab=vss}
 C {lab_pin.sym} 370 150 0 1 {name=l17 sig_type=std_logic lab=vss}
 N 370 100 370 130 {lab=vss}
-T {tail current source, 3 mA from vb3; 110 um,
-0.2 um long: less drain capacitance on s5 for S22} 290 170 0 0 0.3 0.3 {layer=8}
+T {tail current source, 2.2 mA from vb3, 34 times
+MR6; 0.2 um long: less drain capacitance on s5} 290 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=Cout1
 model=cap_cmim
 w=27.5u

@@ -14,8 +14,8 @@ C {ipin.sym} -300 -230 0 0 {name=p5 sim_pinnumber=6 lab=vb2}
 C {ipin.sym} -300 -200 0 0 {name=p6 sim_pinnumber=7 lab=range}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3
 l=0.13u
-w=66.5u
-ng=7
+w=40u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -26,12 +26,13 @@ C {lab_pin.sym} -40 0 0 0 {name=l8 sig_type=std_logic lab=in2}
 N 20 30 20 50 {lab=vss}
 C {lab_pin.sym} 20 50 0 1 {name=l9 sig_type=std_logic lab=vss}
 N 20 0 20 30 {lab=vss}
-T {common source, 66.5 um at 3 mA: less gate
-capacitance on in2; one Vgs through Rf} -60 70 0 0 0.3 0.3 {layer=8}
+T {common source, 40 um at 2.2 mA: 0.26 V over
+threshold, so low gain's open-loop swing on it
+compresses later; one Vgs through Rf} -60 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M4
 l=0.2u
-w=120u
-ng=12
+w=90u
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -42,8 +43,8 @@ C {lab_pin.sym} -40 -250 0 0 {name=l11 sig_type=std_logic lab=vb2}
 N 20 -220 20 -200 {lab=out2}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 sig_type=std_logic lab=out2}
 N 20 -250 20 -280 {lab=vdd}
-T {current source 3 mA; 0.2 um long for
-80 mV over saturation at ss_hot, 1.08 V;
+T {current source 2.2 mA, 43 times MR4; 0.2 um
+long for 80 mV over saturation at ss_hot, 1.08 V;
 vb2 decoupled to vdd in the bias} -60 -180 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 350 -250 0 0 {name=Rf
 w=0.5u
@@ -211,4 +212,6 @@ N 1070 430 1070 450 {lab=vss}
 C {lab_pin.sym} 1070 450 0 1 {name=l37 sig_type=std_logic lab=vss}
 N 1070 400 1070 430 {lab=vss}
 T {input shunt switch, source at vss: 80 um for
-7 ohm on, a small part of the shunt} 990 470 0 0 0.3 0.3 {layer=8}
+7 ohm on, a small part of the shunt; its off
+capacitance on in2 in high gain stands in for
+the width taken off M3, which holds s11} 990 470 0 0 0.3 0.3 {layer=8}
