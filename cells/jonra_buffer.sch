@@ -112,3 +112,20 @@ N 300 930 300 950 {lab=rfout}
 C {lab_pin.sym} 300 950 0 1 {name=l19_cout4 sig_type=std_logic lab=rfout}
 T {output DC block, 4.5 pF in four 27.5 um
 units: 11 ohm at 3.1 GHz against 50 ohm} 640 -130 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=Rout
+w=1u
+l=1.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 1000 -230 1000 -250 {lab=rfout}
+C {lab_pin.sym} 1000 -250 0 1 {name=l20 sig_type=std_logic lab=rfout}
+N 1000 -170 1000 -150 {lab=vss}
+C {lab_pin.sym} 1000 -150 0 1 {name=l21 sig_type=std_logic lab=vss}
+T {output shunt, 410 ohm rppd: the follower's
+output resistance climbs to 88 ohm at 4.8 GHz,
+as its gate sees out2's capacitance; this holds
+s22 under -12 dB for 0.4 dB of gain. rfout has
+no DC, so it carries no current} 940 -130 0 0 0.3 0.3 {layer=8}

@@ -14,7 +14,7 @@ C {ipin.sym} -300 -230 0 0 {name=p5 sim_pinnumber=6 lab=vb2}
 C {ipin.sym} -300 -200 0 0 {name=p6 sim_pinnumber=7 lab=range}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3
 l=0.13u
-w=40u
+w=44u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -26,9 +26,10 @@ C {lab_pin.sym} -40 0 0 0 {name=l8 sig_type=std_logic lab=in2}
 N 20 30 20 50 {lab=vss}
 C {lab_pin.sym} 20 50 0 1 {name=l9 sig_type=std_logic lab=vss}
 N 20 0 20 30 {lab=vss}
-T {common source, 40 um at 2.2 mA: 0.26 V over
-threshold, so low gain's open-loop swing on it
-compresses later; one Vgs through Rf} -60 70 0 0 0.3 0.3 {layer=8}
+T {common source, 44 um at 2.2 mA: more overdrive
+than at 66.5 um, so low gain's open-loop swing on
+it compresses later; wider costs that, narrower
+costs s11 at ff_cold; one Vgs through Rf} -60 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -250 0 0 {name=M4
 l=0.2u
 w=90u
@@ -73,13 +74,13 @@ C {lab_pin.sym} 350 -50 0 1 {name=l15 sig_type=std_logic lab=out2}
 N 350 30 350 50 {lab=sh1}
 C {lab_pin.sym} 350 50 0 1 {name=l16 sig_type=std_logic lab=sh1}
 T {low-gain output shunt, 2.5 ohm with contacts (6 um wide):
-out2 - Rsh - Csh (two 7.7 um units, 0.2 pF) - Msw - vss;
+out2 - Rsh - Csh (two 7.1 um units, 0.17 pF) - Msw - vss;
 the capacitor sets its 5 dB of the step, so the
 rsil's and the switch's temperature drift stays small} 290 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 350 200 0 0 {name=Csh1
 model=cap_cmim
-w=7.7u
-l=7.7u
+w=7.1u
+l=7.1u
 m=1
 spiceprefix=X}
 N 350 170 350 150 {lab=sh1}
@@ -88,8 +89,8 @@ N 350 230 350 250 {lab=sh2}
 C {lab_pin.sym} 350 250 0 1 {name=l18 sig_type=std_logic lab=sh2}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Csh2
 model=cap_cmim
-w=7.7u
-l=7.7u
+w=7.1u
+l=7.1u
 m=1
 spiceprefix=X}
 N 0 970 0 950 {lab=sh1}
@@ -112,7 +113,7 @@ C {lab_pin.sym} 370 450 0 1 {name=l21 sig_type=std_logic lab=vss}
 N 370 400 370 430 {lab=vss}
 T {20 um switch, source at vss: full gate
 drive; its 15 ohm is small beside Csh's
-130 ohm, and its off capacitance on out2 small} 290 470 0 0 0.3 0.3 {layer=8}
+230 ohm, and its off capacitance on out2 small} 290 470 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=Mpu
 l=10u
 w=0.15u
