@@ -127,5 +127,6 @@ C {lab_pin.sym} 1000 -150 0 1 {name=l21 sig_type=std_logic lab=vss}
 T {output shunt, 410 ohm rppd: the follower's
 output resistance climbs to 88 ohm at 4.8 GHz,
 as its gate sees out2's capacitance; this holds
-s22 under -12 dB for 0.4 dB of gain. rfout has
-no DC, so it carries no current} 940 -130 0 0 0.3 0.3 {layer=8}
+s22 under -12 dB for 0.4 dB of gain and about
+1 dB of the follower's clipping headroom; rfout
+has no DC, so it carries no current} 940 -130 0 0 0.3 0.3 {layer=8}

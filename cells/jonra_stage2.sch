@@ -74,8 +74,8 @@ C {lab_pin.sym} 350 -50 0 1 {name=l15 sig_type=std_logic lab=out2}
 N 350 30 350 50 {lab=sh1}
 C {lab_pin.sym} 350 50 0 1 {name=l16 sig_type=std_logic lab=sh1}
 T {low-gain output shunt, 2.5 ohm with contacts (6 um wide):
-out2 - Rsh - Csh (two 7.1 um units, 0.17 pF) - Msw - vss;
-the capacitor sets its 5 dB of the step, so the
+out2 - Rsh - Csh (two 7.1 um units, 0.15 pF) - Msw - vss;
+the capacitor sets its 4.5 dB of the step, so the
 rsil's and the switch's temperature drift stays small} 290 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 350 200 0 0 {name=Csh1
 model=cap_cmim
@@ -112,8 +112,8 @@ N 370 430 370 450 {lab=vss}
 C {lab_pin.sym} 370 450 0 1 {name=l21 sig_type=std_logic lab=vss}
 N 370 400 370 430 {lab=vss}
 T {20 um switch, source at vss: full gate
-drive; its 15 ohm is small beside Csh's
-230 ohm, and its off capacitance on out2 small} 290 470 0 0 0.3 0.3 {layer=8}
+drive; its on-resistance is small beside
+Csh's 260 ohm, and its off capacitance small} 290 470 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=Mpu
 l=10u
 w=0.15u
@@ -212,7 +212,7 @@ C {lab_pin.sym} 1010 400 0 0 {name=l36 sig_type=std_logic lab=rangeb}
 N 1070 430 1070 450 {lab=vss}
 C {lab_pin.sym} 1070 450 0 1 {name=l37 sig_type=std_logic lab=vss}
 N 1070 400 1070 430 {lab=vss}
-T {input shunt switch, source at vss: 80 um for
-7 ohm on, a small part of the shunt; its off
+T {input shunt switch, source at vss: 80 um, so
+its on-resistance is a small part of the shunt; its off
 capacitance on in2 in high gain stands in for
 the width taken off M3, which holds s11} 990 470 0 0 0.3 0.3 {layer=8}
