@@ -21,40 +21,40 @@ w=27.5u
 l=27.5u
 m=1
 spiceprefix=X}
-N 0 130 0 150 {lab=rfin}
-C {lab_pin.sym} 0 150 0 1 {name=l11 sig_type=std_logic lab=rfin}
-N 0 70 0 50 {lab=vg1}
-C {lab_pin.sym} 0 50 0 1 {name=l12 sig_type=std_logic lab=vg1}
+N 0 130 0 150 {lab=vg1}
+C {lab_pin.sym} 0 150 0 1 {name=l11 sig_type=std_logic lab=vg1}
+N 0 70 0 50 {lab=rfin}
+C {lab_pin.sym} 0 50 0 1 {name=l12 sig_type=std_logic lab=rfin}
 C {sg13g2_pr/cap_cmim.sym} 0 900 2 0 {name=Cin2
 model=cap_cmim
 w=27.5u
 l=27.5u
 m=1
 spiceprefix=X}
-N 0 930 0 950 {lab=rfin}
-C {lab_pin.sym} 0 950 0 1 {name=l11_cin2 sig_type=std_logic lab=rfin}
-N 0 870 0 850 {lab=vg1}
-C {lab_pin.sym} 0 850 0 1 {name=l12_cin2 sig_type=std_logic lab=vg1}
+N 0 930 0 950 {lab=vg1}
+C {lab_pin.sym} 0 950 0 1 {name=l11_cin2 sig_type=std_logic lab=vg1}
+N 0 870 0 850 {lab=rfin}
+C {lab_pin.sym} 0 850 0 1 {name=l12_cin2 sig_type=std_logic lab=rfin}
 C {sg13g2_pr/cap_cmim.sym} 150 900 2 0 {name=Cin3
 model=cap_cmim
 w=27.5u
 l=27.5u
 m=1
 spiceprefix=X}
-N 150 930 150 950 {lab=rfin}
-C {lab_pin.sym} 150 950 0 1 {name=l11_cin3 sig_type=std_logic lab=rfin}
-N 150 870 150 850 {lab=vg1}
-C {lab_pin.sym} 150 850 0 1 {name=l12_cin3 sig_type=std_logic lab=vg1}
+N 150 930 150 950 {lab=vg1}
+C {lab_pin.sym} 150 950 0 1 {name=l11_cin3 sig_type=std_logic lab=vg1}
+N 150 870 150 850 {lab=rfin}
+C {lab_pin.sym} 150 850 0 1 {name=l12_cin3 sig_type=std_logic lab=rfin}
 C {sg13g2_pr/cap_cmim.sym} 300 900 2 0 {name=Cin4
 model=cap_cmim
 w=27.5u
 l=27.5u
 m=1
 spiceprefix=X}
-N 300 930 300 950 {lab=rfin}
-C {lab_pin.sym} 300 950 0 1 {name=l11_cin4 sig_type=std_logic lab=rfin}
-N 300 870 300 850 {lab=vg1}
-C {lab_pin.sym} 300 850 0 1 {name=l12_cin4 sig_type=std_logic lab=vg1}
+N 300 930 300 950 {lab=vg1}
+C {lab_pin.sym} 300 950 0 1 {name=l11_cin4 sig_type=std_logic lab=vg1}
+N 300 870 300 850 {lab=rfin}
+C {lab_pin.sym} 300 850 0 1 {name=l12_cin4 sig_type=std_logic lab=rfin}
 T {DC block, 4.5 pF in four 27.5 um units
 (30 um generator limit): large against the
 gate, so M1 sets the match; bottom plates on vg1,

@@ -37,29 +37,31 @@ set devices {
     XRG    rppd  0.5    9     1   {vdd vg3}
     XMN4   nmos  25     1     5   {vg3 na vss}
     XC5    cap   20     20    1   {vg3 vss}
-    XCin   cap   27.5   27.5  4   {rfin vg1}
+    XCin   cap   27.5   27.5  4   {vg1 rfin}
     XM1    nmos  420    0.13  42  {lm_d vg1 ls}
     XM2    nmos  180    0.13  18  {ld vcas lm_s}
     XCcas  cap   30     30    1   {vcas vss}
     XCc1   cap   13.2   13.2  1   {in2 ld}
     XRfb   rppd  0.5    3     1   {fb1 ld}
     XCfb   cap   30     30    1   {vg1 fb1}
-    XM3    nmos  66.5   0.13  7   {out2 in2 vss}
-    XM4    pmos  120    0.2   12  {out2 vb2 vdd}
+    XM3    nmos  44     0.13  4   {out2 in2 vss}
+    XM4    pmos  90     0.2   9   {out2 vb2 vdd}
     XRf    rppd  0.5    9.1   1   {out2 fb}
     XRsh   rsil  6      0.63  1   {out2 sh1}
-    XCsh   cap   30     30    2   {sh1 sh2}
-    XMsw   nmos  70     0.13  7   {sh2 rangeb vss}
+    XCsh1  cap   7.1    7.1   1   {sh1 sh2}
+    XCsh2  cap   7.1    7.1   1   {sh1 sh2}
+    XMsw   nmos  20     0.13  2   {sh2 rangeb vss}
     XMpu   pmos  0.15   10    1   {range vss vdd}
     XMi1   pmos  4      0.13  1   {rangeb range vdd}
     XMi2   nmos  2      0.13  1   {rangeb range vss}
-    XRsh2  rsil  1      20    1   {in2 sh3}
-    XCsh3  cap   30     30    1   {sh3 sh4}
-    XMsw2  nmos  20     0.13  2   {sh4 rangeb vss}
+    XRsh2  rsil  1      4     1   {in2 sh3}
+    XCsh3  cap   30     30    2   {sh3 sh4}
+    XMsw2  nmos  80     0.13  8   {sh4 rangeb vss}
     XCc2   cap   27.6   27.6  1   {g5 out2}
     XRg5   rppd  0.5    20    1   {g5 vg3}
     XM5    nmos  90     0.13  9   {vdd g5 s5}
-    XM6    nmos  110    0.2   11  {s5 vb3 vss}
+    XM6    nmos  80     0.2   8   {s5 vb3 vss}
+    XRout  rppd  1      1.3   1   {rfout vss}
     XCout  cap   27.5   27.5  4   {s5 rfout}
     xcdec  cap   30     30    10  {vdd vss}
     xcdmp  cap   30     30    24  {vdd dmp}
@@ -75,8 +77,9 @@ set unit_fingers {XMP1 2 XMP2 2 XMP0 2}
 set rf_line {
     dummy1/XM1 0 ds  XM1 4.6 dd  dummy2/XM1 1.0 ds  XMR1 1.0 ds  dummy3/XM1 1.0 ds
     XR1 5 ds  dummy1/XM2 4 ds  XMR2 1.0 ds  dummy2/XM2 1.0 ds  XM2 1.0 sd  XRfb 2.5 ds
-    XCc1 2 ds  XM3 3 ds  XRsh2 3 ds  XMsw2 3 ds  XM4 5 sd  XRf 5 ds  XRsh 3 ds  XMsw 3 ds
-    XMi2 3 ds  XMi1 5 ds  XMpu 3 ds  XRg5 6 ds  XM5 3 ds  XM6 3 ds
+    XCc1 50 ds  XRsh2 2 ds  XMsw2 2 ds  XM3 2 sd  XM4 2 ds  XRf 2 ds  XRsh 2 ds  XCsh1 2 ds
+    XCsh2 1 ds  XMsw 2 ds  XRg5 3 ds  XM5 2 ds  XM6 2 ds  XMi2 12 ds  XMi1 3 ds  XMpu 3 ds
+    XRout 20 ds
 }
 set bias_n {
     dummy1/XMN0 0 ds  XMN0/1 1.2 ds  XMN2/1 1.2 ds  XMN2/2 1.2 ds  XMN0/2 1.2 ds  XMN0/3 1.2 ds
@@ -392,6 +395,26 @@ proc drop {buses net x y {from 2}} {
 # Ties: a substrate strip under each NMOS and resistor group, an n-well with its strip over each
 # PMOS group; neighbouring boxes of one kind merge. Each strip meets its bus through a Metal3 (vss)
 # or Metal4 (vdd) drop at both ends.
+# Two x positions for a strip's drops, near its ends, each clear of every terminal of the row
+proc tie_xs {a z ys} {
+    global T
+    set taken {}
+    foreach k [array names T] {
+        lassign $T($k) x y
+        if {abs($y - $ys) < 25} {lappend taken $x}
+    }
+    set out {}
+    foreach start [list [expr {$a + 0.9}] [expr {$z - 0.9}]] dir {1 -1} {
+        for {set x $start} {($x - $a) * ($z - $x) > 0} {set x [expr {$x + $dir * 0.35}]} {
+            set free 1
+            foreach t $taken {if {abs($t - $x) < 1.0} {set free 0; break}}
+            if {$free} {lappend out $x; break}
+        }
+    }
+    if {![llength $out]} {error "no room to tie the strip from $a to $z"}
+    return $out
+}
+
 proc ties {buses} {
     global taps
     set groups {}
@@ -420,7 +443,7 @@ proc ties {buses} {
             rect psd [expr {$a + 0.4}] [expr {$ys - 0.1}] [expr {$z - 0.4}] [expr {$ys + 0.6}]
             rect m1 [expr {$a + 0.4}] $ys [expr {$z - 0.4}] [expr {$ys + 0.5}]
             rect psc [expr {$a + 0.6}] [expr {$ys + 0.15}] [expr {$z - 0.6}] [expr {$ys + 0.35}]
-            foreach xt [list [expr {$a + 0.9}] [expr {$z - 0.9}]] {
+            foreach xt [tie_xs $a $z $ys] {
                 drop $buses vss $xt [expr {$ys + 0.25}] 1
             }
         } else {
@@ -431,7 +454,7 @@ proc ties {buses} {
                 rect nsd [expr {$a + 0.3}] [expr {$yt - 0.1}] [expr {$z - 0.3}] [expr {$yt + 0.6}]
                 rect m1 [expr {$a + 0.3}] $yt [expr {$z - 0.3}] [expr {$yt + 0.5}]
                 rect nsc [expr {$a + 0.5}] [expr {$yt + 0.15}] [expr {$z - 0.5}] [expr {$yt + 0.35}]
-                foreach xt [list [expr {$a + 0.9}] [expr {$z - 0.9}]] {
+                foreach xt [tie_xs $a $z $ys] {
                     drop $buses vdd $xt [expr {$yt + 0.25}] 1
                 }
             }
@@ -578,10 +601,9 @@ foreach c {1 2 3} name {XC6 XC1 XC5} {
 
 # ---- RF capacitors ----
 caps XCin [expr {([colx 0] + [colx 1]) / 2.0}] [expr {([rowc U] + [rowc M]) / 2.0}] 2 2 33.0
-caps XCfb [colx 2] [rowc U] 1 1
-caps XCcas [colx 3] [rowc U] 1 1
-caps XCsh3 [colx 4] [rowc U] 1 1
-caps XCsh [expr {([colx 5] + [colx 6]) / 2.0}] [rowc U] 2 1 33.0
+caps XCcas [colx 2] [rowc U] 1 1
+caps XCfb [colx 3] [rowc U] 1 1
+caps XCsh3 [expr {([colx 4] + [colx 5]) / 2.0}] [rowc U] 2 1 33.0
 caps XCc2 [colx 7] [rowc U] 1 1
 caps XCout [expr {([colx 9] + [colx 10]) / 2.0}] [expr {([rowc U] + [rowc M]) / 2.0}] 2 2 33.0
 
@@ -714,16 +736,15 @@ proc pin {net x y0 y1 {w 0.6}} {
     port make
 }
 
-# vg1: M1's gate, the bottom plate of Cin, the top plate of Cfb and R1, on A
+# vg1: M1's gate, R1, and the top plates of Cin and Cfb, on A
 m4to XM1.g $A
 m4to XR1.b $A
-wire m4 0.6 [tx XM1.g] $A [tx XR1.b] $A
-lassign [plate XCin 0 1 bottom n -8 0] x y
+lassign [plate XCfb 0 0 top n -12 0] xf yf
+wire m4 0.6 [tx XM1.g] $A $xf $A $xf $yf
+lassign [plate XCin 0 1 top n -8 0] x y
 wire m4 0.6 $x $y $x $A
-lassign [plate XCfb 0 0 top n -8 0] x y
-wire m4 0.4 $x $y $x $A
 
-# nr1: MR1's gate, R1, MR2's drain on D, and down to its bar between Cin and Cfb
+# nr1: MR1's gate, R1, MR2's drain on D, and down to its bar between Cin and Ccas
 foreach t {XMR1.g XR1.a XMR2.d} {m3at $t $D}
 wire m3 0.4 [tx XMR1.g] $D [tx XMR2.d] $D
 set x_nr1 [expr {([colx 1] + 14.35 + [colx 2] - 15.6) / 2.0}]
@@ -736,13 +757,14 @@ m4to XMR1.d $over
 m4to XMR2.s $over
 wire m4 0.4 [tx XMR1.d] $over [tx XMR2.s] $over
 
-# vcas: MR2's and M2's gates to the top plate of Ccas on B; its bar feeds Ccas from below
+# vcas: MR2's and M2's gates to the top plate of Ccas under them on B; the bias feeds Ccas from below
 m4to XMR2.g $B
 m4to XM2.g $B
-lassign [plate XCcas 0 0 top n -10 0] x y
-wire m4 0.4 [tx XMR2.g] $B $x $B $x $y
+lassign [plate XCcas 0 0 top n 8 0] x y
+wire m4 0.4 [tx XMR2.g] $B [tx XM2.g] $B
+wire m4 0.4 $x $y $x $B
 set yi [expr {[rowc U] - 15.6 - 2.3}]
-lassign [plate XCcas 0 0 top s 0 [expr {$yi - 1.0 - $bar(vcas)}]] x y
+lassign [plate XCcas 0 0 top s -8 [expr {$yi - 1.0 - $bar(vcas)}]] x y
 reach vcas $x
 # Ccas's bottom plate down to the vss bus over the bias PMOS row
 set yv [dict get $p_buses vss]
@@ -751,7 +773,7 @@ cut via3 $x $y
 
 # fb1: Rfb to the bottom plate of Cfb, on A
 m4to XRfb.a $A
-lassign [plate XCfb 0 0 bottom n 13.5 0] x y
+lassign [plate XCfb 0 0 bottom n -6 0] x y
 wire m4 0.4 [tx XRfb.a] $A $x $A $x $y
 
 # ld: M2's drain, Rfb and the bottom plate of Cc1, on Metal5; its pin over M2
@@ -770,48 +792,51 @@ pin ls [tx XM1.s] [ty XM1.s] $y_top 0.8
 up {*}[xy XM2.s] 2 5
 pin lm_s [tx XM2.s] [ty XM2.s] $y_top
 
-# in2: the top plate of Cc1 under it, M3's gate and Rsh2 on B; its pin over M3
+# in2: the top plate of Cc1, Rsh2 and M3's gate on C; its pin is Cc1's top plate, up to the edge
 lassign [plate XCc1 0 0 top s 0 0] x y
-wire m4 0.4 $x $y $x $B [tx XRsh2.a] $B
-m4to XM3.g $B
-m4to XRsh2.a $B
-up {*}[xy XM3.g] 4 5
-pin in2 [tx XM3.g] [ty XM3.g] $y_top
+wire m4 0.4 $x $y $x $C
+cut via3 $x $C
+foreach t {XRsh2.a XM3.g} {m3at $t $C}
+wire m3 0.4 $x $C [tx XM3.g] $C
+wire m6 2.0 $xc [expr {$yc + 5.0}] $xc [expr {$y_top - 1.0}]
+box values [expr {$xc - 1.0}]um [expr {$y_top - 1.0}]um [expr {$xc + 1.0}]um ${y_top}um
+label in2 n metal6
+port make
 
-# sh3: Rsh2 to the top plate of Csh3, on B
+# sh3: Rsh2 to the top plates of Csh3 and Csh4 on B; sh4: Msw2's drain to their bottom plates on A
 m4to XRsh2.b $B
-lassign [plate XCsh3 0 0 top n 8 0] x y
+lassign [plate XCsh3 0 1 top n [expr {[tx XRsh2.b] - [colx 5]}] 0] x y
 wire m4 0.4 [tx XRsh2.b] $B $x $B $x $y
-
-# sh4: Msw2's drain to the bottom plate of Csh3, on A
 m4to XMsw2.d $A
-lassign [plate XCsh3 0 0 bottom n 14 0] x y
+lassign [plate XCsh3 0 1 bottom n 8 0] x y
 wire m4 0.4 [tx XMsw2.d] $A $x $A $x $y
 
-# vb2: from its bar up on Metal5 between Csh3 and Csh, over to M4's gate
-set x_vb2 [expr {[colx 4] + 16.5}]
+# vb2: from its bar up on Metal5 beside Csh4, over to M4's gate
+set x_vb2 [expr {[colx 5] + 16.5}]
 cut via4 $x_vb2 $bar(vb2) 0.8
 reach vb2 $x_vb2
 wire m5 0.6 $x_vb2 $bar(vb2) $x_vb2 [ty XM4.g] [tx XM4.g] [ty XM4.g]
 up {*}[xy XM4.g] 2 5
 
-# out2: M3's and M4's drains, Rf and Rsh over the devices, then down beside Rg5 to the bottom plate of Cc2
+# out2: M3's and M4's drains, Rf and Rsh over the devices, then down to the bottom plate of Cc2
 foreach t {XM3.d XM4.d XRf.a XRsh.a} {m4to $t $over}
-set x_out2 [expr {[tx XRg5.a] - 4.0}]
-lassign [plate XCc2 0 0 bottom n [expr {$x_out2 - [colx 7]}] 0] x y
-wire m4 0.5 [tx XM3.d] $over $x_out2 $over $x_out2 $y
+lassign [plate XCc2 0 0 bottom n -14 0] x y
+wire m4 0.5 [tx XM3.d] $over $x $over $x $y
 
 # fb: Rf's far end to its pin
 up {*}[xy XRf.b] 2 5
 pin fb [tx XRf.b] [ty XRf.b] $y_top
 
-# sh1: Rsh to the top plate of Csh; sh2: Msw's drain to its bottom plate
-m4to XRsh.b $B
-lassign [plate XCsh 0 1 top n -12 0] x y
-wire m4 0.4 [tx XRsh.b] $B $x $B $x $y
-m4to XMsw.d $A
-lassign [plate XCsh 0 1 bottom n -6 0] x y
-wire m4 0.4 [tx XMsw.d] $A $x $A $x $y
+# sh1: Rsh to the top plates of Csh1 and Csh2 on TopMetal1; sh2: their bottom plates to Msw's drain
+lassign $capu(XCsh1,0,0) x1 y1
+lassign $capu(XCsh2,0,0) x2 y2
+set h [expr {7.1 / 2.0 + 0.6}]
+rect m5 [expr {$x1 + $h - 0.5}] [expr {$y1 - 2.0}] [expr {$x2 - $h + 0.5}] [expr {$y1 + 2.0}]
+rect m6 [expr {$x1 + 2.0}] [expr {$y1 - 1.0}] [expr {$x2 - 2.0}] [expr {$y1 + 1.0}]
+up {*}[xy XRsh.b] 2 6
+wire m6 1.8 [tx XRsh.b] [ty XRsh.b] [expr {$x1 - 1.0}] [ty XRsh.b]
+up {*}[xy XMsw.d] 2 5
+wire m5 0.8 [expr {$x2 + $h - 0.6}] [expr {$y2 + 2.0}] [tx XMsw.d] [expr {$y2 + 2.0}] [tx XMsw.d] [ty XMsw.d]
 
 # rangeb on D: the inverter's output to both switches' gates
 foreach t {XMsw2.g XMsw.g XMi2.d XMi1.d} {m3at $t $D}
@@ -822,24 +847,23 @@ wire m3 0.4 [tx XMi2.g] $C [tx XMpu.d] $C
 up {*}[xy XMpu.d] 4 5
 pin range [tx XMpu.d] [ty XMpu.d] $y_top
 
-# g5: Rg5, M5's gate and the top plate of Cc2, on B
-m4to XRg5.a $B
+# g5: the top plate of Cc2, Rg5 and M5's gate, on B
+m4to XRg5.b $B
 m4to XM5.g $B
-lassign [plate XCc2 0 0 top n 8 0] x y
-wire m4 0.4 [tx XRg5.a] $B [tx XM5.g] $B
-wire m4 0.4 $x $y $x $B
+lassign [plate XCc2 0 0 top n 12 0] x y
+wire m4 0.4 $x $y $x $B [tx XM5.g] $B
 
-# vg3: up from its bar on Metal5 to Rg5's far end
-set x_vg3 [tx XRg5.b]
+# vg3: up from its bar on Metal5 beside Cc2, over to Rg5's far end
+set x_vg3 [expr {[colx 7] + 16.5}]
 cut via4 $x_vg3 $bar(vg3) 0.8
 reach vg3 $x_vg3
-wire m5 0.6 $x_vg3 $bar(vg3) $x_vg3 [ty XRg5.b]
-up {*}[xy XRg5.b] 2 5
+wire m5 0.6 $x_vg3 $bar(vg3) $x_vg3 [ty XRg5.a] [tx XRg5.a] [ty XRg5.a]
+up {*}[xy XRg5.a] 2 5
 
 # s5: M5's source and M6's drain on A to the top plate of Cout
 m4to XM5.s $A
 m4to XM6.d $A
-lassign [plate XCout 0 0 top n -14 0] x y
+lassign [plate XCout 0 0 top n -12 0] x y
 wire m4 0.5 [tx XM5.s] $A $x $A $x $y
 
 # vb3: up from its bar on Metal5 beside the straps, over to M6's gate
@@ -849,13 +873,15 @@ reach vb3 $x_vb3
 wire m5 0.6 $x_vb3 $bar(vb3) $x_vb3 [ty XM6.g] [tx XM6.g] [ty XM6.g]
 up {*}[xy XM6.g] 2 5
 
-# rfout: the bottom plate of Cout up to its pin; rfin: the top plate of Cin out to the left edge
-lassign [plate XCout 0 1 bottom n 0 0] x y
+# rfout: the bottom plate of Cout up to its pin, past Rout; rfin: the bottom plate of Cin out to the left edge
+lassign [plate XCout 0 1 bottom n 6 0] x y
+up {*}[xy XRout.a] 2 5
+wire m5 0.6 $x [ty XRout.a] [tx XRout.a] [ty XRout.a]
 pin rfout $x $y $y_top 1.2
 set yc [expr {([rowc U] + [rowc M]) / 2.0}]
-rect m6 0.5 [expr {$yc - 3.0}] [expr {[colx 0] - 10.0}] [expr {$yc + 3.0}]
+rect m5 0.5 [expr {$yc - 3.0}] [expr {[colx 0] - 10.0}] [expr {$yc + 3.0}]
 box values 0.5um [expr {$yc - 3.0}]um 1.5um [expr {$yc + 3.0}]um
-label rfin w metal6
+label rfin w metal5
 port make
 
 # supply pins on the straps at the top edge
