@@ -134,6 +134,12 @@ switch-loss: netlist
 rfmode: netlist
 	scripts/rfmode.sh
 
+# the drawn core's wiring loss: the extracted sp run at ss_hot against the same run with its
+# wiring capacitors deleted, and each RF net's share
+.PHONY: wiring-loss
+wiring-loss: netlist layout
+	scripts/wiring_loss.sh
+
 # the model's parameters from sp, noise and p1db at each corner, outside CI (design review C2)
 .PHONY: model-params
 model-params: netlist layout
