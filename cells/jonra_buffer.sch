@@ -56,7 +56,7 @@ T {source follower, 90 um at 2.2 mA
 into 50 ohm} 290 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 100 0 0 {name=M6
 l=0.2u
-w=80u
+w=120u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -68,8 +68,10 @@ C {lab_pin.sym} 310 100 0 0 {name=l16 sig_type=std_logic lab=vb3}
 N 370 130 370 150 {lab=vss}
 C {lab_pin.sym} 370 150 0 1 {name=l17 sig_type=std_logic lab=vss}
 N 370 100 370 130 {lab=vss}
-T {tail current source, 2.2 mA from vb3, 34 times
-MR6; 0.2 um long: less drain capacitance on s5} 290 170 0 0 0.3 0.3 {layer=8}
+T {tail current source, 51 times MR6 from vb3:
+the follower's gm buys back the drawn core's
+wiring loss at 4.8 GHz (0.7 dB at ss_hot for
+1.4 mA); 0.2 um long: less drain capacitance on s5} 290 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=Cout1
 model=cap_cmim
 w=27.5u
@@ -114,7 +116,7 @@ T {output DC block, 4.5 pF in four 27.5 um
 units: 11 ohm at 3.1 GHz against 50 ohm} 640 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=Rout
 w=1u
-l=1.3u
+l=1.7u
 model=rppd
 body=vss
 spiceprefix=X
@@ -124,9 +126,9 @@ N 1000 -230 1000 -250 {lab=rfout}
 C {lab_pin.sym} 1000 -250 0 1 {name=l20 sig_type=std_logic lab=rfout}
 N 1000 -170 1000 -150 {lab=vss}
 C {lab_pin.sym} 1000 -150 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {output shunt, 410 ohm rppd: the follower's
-output resistance climbs to 88 ohm at 4.8 GHz,
-as its gate sees out2's capacitance; this holds
-s22 under -12 dB for 0.4 dB of gain and about
-1 dB of the follower's clipping headroom; rfout
-has no DC, so it carries no current} 940 -130 0 0 0.3 0.3 {layer=8}
+T {output shunt, 540 ohm rppd: the follower's
+output resistance climbs toward 88 ohm at 4.8 GHz,
+as its gate sees out2's capacitance; with the
+wider tail this holds s22 under -10 dB at tt on
+the drawn core for 0.4 dB of gain; rfout has
+no DC, so it carries no current} 940 -130 0 0 0.3 0.3 {layer=8}

@@ -162,7 +162,7 @@ C {lab_pin.sym} 720 250 0 1 {name=l30 sig_type=std_logic lab=vss}
 N 720 200 720 230 {lab=vss}
 C {sg13g2_pr/rsil.sym} 1050 0 0 0 {name=Rsh2
 w=1u
-l=4u
+l=3u
 model=rsil
 body=vss
 spiceprefix=X
@@ -172,10 +172,12 @@ N 1050 -30 1050 -50 {lab=in2}
 C {lab_pin.sym} 1050 -50 0 1 {name=l31 sig_type=std_logic lab=in2}
 N 1050 30 1050 50 {lab=sh3}
 C {lab_pin.sym} 1050 50 0 1 {name=l32 sig_type=std_logic lab=sh3}
-T {low-gain input shunt, 37 ohm: with Cc1 it cuts
-in2 by 7 dB ahead of M3 (7 of the 12 dB step);
-a shorter one pulls Ld's tank into the band and
-costs s11 in low gain} 990 70 0 0 0.3 0.3 {layer=8}
+T {low-gain input shunt, 28 ohm: with Cc1 it cuts
+in2 ahead of M3 for most of the step; on the drawn
+core the switch node's wiring weakens the cut, so
+it is shorter than the schematic alone wants; much
+shorter pulls Ld's tank into the band and costs s11
+in low gain} 990 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1050 200 0 0 {name=Csh3
 model=cap_cmim
 w=30u

@@ -54,14 +54,14 @@ set devices {
     XMpu   pmos  0.15   10    1   {range vss vdd}
     XMi1   pmos  4      0.13  1   {rangeb range vdd}
     XMi2   nmos  2      0.13  1   {rangeb range vss}
-    XRsh2  rsil  1      4     1   {in2 sh3}
+    XRsh2  rsil  1      3     1   {in2 sh3}
     XCsh3  cap   30     30    2   {sh3 sh4}
     XMsw2  nmos  80     0.13  8   {sh4 rangeb vss}
     XCc2   cap   27.6   27.6  1   {g5 out2}
     XRg5   rppd  0.5    20    1   {g5 vg3}
     XM5    nmos  90     0.13  9   {vdd g5 s5}
-    XM6    nmos  80     0.2   8   {s5 vb3 vss}
-    XRout  rppd  1      1.3   1   {rfout vss}
+    XM6    nmos  120    0.2   8   {s5 vb3 vss}
+    XRout  rppd  1      1.7   1   {rfout vss}
     XCout  cap   27.5   27.5  4   {s5 rfout}
     xcdec  cap   30     30    10  {vdd vss}
     xcdmp  cap   30     30    24  {vdd dmp}
@@ -611,8 +611,8 @@ caps XCout [expr {([colx 9] + [colx 10]) / 2.0}] [expr {([rowc U] + [rowc M]) / 
 # RF line: vss bus under it (Metal3, beside the lane), vdd bus over it
 set y_lane [expr {[rowc U] + 15.6}]
 set rf_strip [expr {$y_lane + 6.4}]
-set rf_buses [list vss [expr {$y_lane + 5.2}] vdd [expr {$rf_strip + 14.3}]]
-set y_top [expr {$rf_strip + 15.9}]
+set rf_buses [list vss [expr {$y_lane + 5.2}] vdd [expr {$rf_strip + 16.0}]]
+set y_top [expr {$rf_strip + 17.6}]
 set x_rf_end [row $rf_line 4.0 $rf_strip $rf_buses]
 ties $rf_buses
 # bias rows: NMOS with its vss bus under it, PMOS and the bias resistors with vdd and vss over it
@@ -740,9 +740,9 @@ proc pin {net x y0 y1 {w 0.6}} {
 m4to XM1.g $A
 m4to XR1.b $A
 lassign [plate XCfb 0 0 top n -12 0] xf yf
-wire m4 0.6 [tx XM1.g] $A $xf $A $xf $yf
+wire m4 0.4 [tx XM1.g] $A $xf $A $xf $yf
 lassign [plate XCin 0 1 top n -8 0] x y
-wire m4 0.6 $x $y $x $A
+wire m4 0.4 $x $y $x $A
 
 # nr1: MR1's gate, R1, MR2's drain on D, and down to its bar between Cin and Ccas
 foreach t {XMR1.g XR1.a XMR2.d} {m3at $t $D}
@@ -821,7 +821,7 @@ up {*}[xy XM4.g] 2 5
 # out2: M3's and M4's drains, Rf and Rsh over the devices, then down to the bottom plate of Cc2
 foreach t {XM3.d XM4.d XRf.a XRsh.a} {m4to $t $over}
 lassign [plate XCc2 0 0 bottom n -14 0] x y
-wire m4 0.5 [tx XM3.d] $over $x $over $x $y
+wire m4 0.4 [tx XM3.d] $over $x $over $x $y
 
 # fb: Rf's far end to its pin
 up {*}[xy XRf.b] 2 5
@@ -864,7 +864,7 @@ up {*}[xy XRg5.a] 2 5
 m4to XM5.s $A
 m4to XM6.d $A
 lassign [plate XCout 0 0 top n -12 0] x y
-wire m4 0.5 [tx XM5.s] $A $x $A $x $y
+wire m4 0.4 [tx XM5.s] $A $x $A $x $y
 
 # vb3: up from its bar on Metal5 beside the straps, over to M6's gate
 set x_vb3 [expr {$x_vdd + 6.0}]
