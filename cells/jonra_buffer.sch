@@ -130,5 +130,7 @@ T {output shunt, 540 ohm rppd: the follower's
 output resistance climbs toward 88 ohm at 4.8 GHz,
 as its gate sees out2's capacitance; with the
 wider tail this holds s22 under -10 dB at tt on
-the drawn core for 0.4 dB of gain; rfout has
-no DC, so it carries no current} 940 -130 0 0 0.3 0.3 {layer=8}
+the drawn core for 0.4 dB of gain; it ties
+rfout to vss at DC, so a load returned to another
+ground sees vss's offset through it (55 uV at tt
+in the op bench, 1 mV of lead drop)} 940 -130 0 0 0.3 0.3 {layer=8}

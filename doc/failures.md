@@ -155,3 +155,68 @@ switched shunt on in2 held stage 1's load. The rise is 3.5 dB at 4 GHz (`make p1
 tank is off resonance there and Cc1 divides. The second shunt gave -24.3 dBm. Moving the whole shunt
 to in2 gave -14.9 dBm at a cost in binding margin, so the row stays open (*JONRA low-gain
 compression*).
+
+## The second pass: low gain cut ahead of M3, a compact core, less current
+
+Figures are from the drawn core (extracted, sp bench at ss_hot) unless a schematic run is named.
+
+### A strong input shunt pulled Ld's tank into the band
+
+An 11 ohm in2 shunt with a 60 um switch gave s11_lg of -6.9 dB (schematic): in low gain the shunt
+loads in2 through Cc1, which pulls stage 1's load tank into the band. The fix was a weaker shunt,
+37 ohm, then 28 ohm once the drawn switch node's wiring had weakened the cut.
+
+### An rsil shunt on out2 spread the step over temperature
+
+With the out2 cut set by its rsil resistor, the step spread 3.3 dB over the corners (schematic):
+rsil and the switches rise about 50 % from -40 to 125 C. The fix was to let the capacitor set the
+out2 cut (two 7.1 um units, 0.15 pF), which drifts little.
+
+### M3 at 40 um lost s11 at ff_cold
+
+M3 at 40 um, for more overdrive in low gain, gave s11_hg of -8.38 dB at ff_cold (schematic): less gate
+capacitance on in2 moves stage 1's tank. M3 went to 44 um and the in2 switch to 80 um, whose off
+capacitance holds the tank.
+
+### M1's replica did not see M1's Vds
+
+M1 drew 29 to 37 times its replica's current instead of 42 over the corners (schematic op runs), and
+stage 1 spread from 3.39 to 4.68 mA: the diode-connected replica sat at Vds = Vgs (0.52 to 0.60 V)
+while M1, under its cascode, sat at 0.25 to 0.51 V, and at 0.13 um that moves the current. The fix is
+a cascode replica, MR2, one of M2's own fingers with its gate on vcas, stacked on MR1; ss_cold then
+draws 0.876 of tt's supply current instead of 0.83.
+
+### Stubs of the two bias rows met between them
+
+The bias NMOS row and the PMOS row reach the bars between them from below and from above, and where
+two terminals of different nets fell on the same x their Metal3 stubs met: LVS showed nr1 shorted to
+pm. Each stub now leaves from the first free point along its terminal's bar, the net with most stubs
+(pm) has the top bar, and MN0C and MNC moved to the end of the NMOS row, past the PMOS row.
+
+### Layout slips of the redraw found by LVS
+
+The first redraw had vb2 shorted to vg3 (a capacitor's tab at the wrong bar's height), vcas to vss
+(the Ccas bias drop, 2.2 um wide, touched C5's bottom plate), out2 to vdd (a well tie's drop on M4's
+drain exit), out2 to vg3 (the vg3 drop crossed Cc2's bottom plate), range to s5 (the s5 lane under
+an inverter gate's drop), and the rsil resistors turned end for end. The script now drops wide
+islands narrow, places each well and substrate tie clear of every terminal, routes vg3 in the gap
+beside Cc2, moves the inverter past the output capacitor's tab, and turns each resistor by where its
+generator puts the first terminal.
+
+### Wiring loss over its budget
+
+`make wiring-loss` gave 3.0 dB at the first redraw, 3.2 dB once stage 2 and the buffer had their
+second-pass sizes, and 3.0 dB with the final sizes, against a budget of 1.0 dB. Of the extracted capacitance, a large share lies inside
+the devices: each 10 um finger pair couples 1.5 fF drain to source (M1 65 fF from lm_d to ls, M2 28 fF
+from ld to lm_s, M4 10 fF from out2 to vdd), and each 30 um capacitor unit has 10 fF from its bottom
+plate to the substrate. The most sensitive nets are out2 and the in2 shunt's switch node, about
+0.02 dB per fF at ss_hot. Raising the buses away from the lane wires and narrowing those wires moved
+the loss by 0.03 dB. The loss stays open in signoff/pending.
+
+### High-gain S21 at its limit with 8.9 mA
+
+With stage 2 and the buffer cut to about 2.2 mA each (8.85 mA at tt), high-gain S21 was 13.00 dB at
+ss_hot on the drawn core, on the limit. Lightening the in2 shunt (one 0.9 pF unit, a 40 um switch)
+and a larger Cc1 with Ld at 5.6 nH gave 14.0 dB but took K to 0.92 at ff_cold and the step to 9.6 dB
+there. The fix was the buffer's tail back to 120 um with a 540 ohm output shunt: 14.0 dB at ss_hot for
+10.23 mA at tt.
