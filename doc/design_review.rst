@@ -4,9 +4,13 @@ Design review
 The plan was reviewed once before any circuit existed, by hand estimates from the kit's model files,
 and the cases below were found. A second set of cases came from a later reading of the plan. The
 first cut was then built and simulated, which turned up the cases found by simulation, and a second
-round read the first cut before the core was drawn (D1 to D7). Each row names the test or run that
+round read the first cut before the core was drawn (D1 to D7). A third round read the signed-off
+macro (E1 to E15). Each row names the test or run that
 answers the case and what that run showed. Figures are from the sign-off run on the extracted core,
-`signoff run signoff/jonra.toml` at the four locked corners, unless a row says otherwise.
+`signoff run signoff/jonra.toml` at the four locked corners, unless a row says otherwise. The rows
+of the first four sections give the figures of the revision that answered them, before the core was
+redrawn; the test or run they name still answers the case, and the datasheet gives this revision's
+figures. The rows of the third round give this revision's figures.
 
 Cases from the plan review
 --------------------------
@@ -250,3 +254,128 @@ Cases from the review of the first cut
        quarter, about 1 ohm, or less than 0.1 dB of noise figure. The estimate is stated in the
        datasheet; capacitance-only extraction still adds none.
      - Row nf_hg on the extracted core: 3.0 dB at ss_hot, which does not include the estimate.
+
+Cases from the review of the signed-off macro
+---------------------------------------------
+
+The third round read the signed-off macro and ran its extracted netlist (E1 to E8), then read the
+revised plan and worked cases by hand (E9 onward). E5, E10, E11 and E13 belong to the power-down
+mode and the model's control pins, which this revision does not build yet: they are answered with
+that work, and no row here claims them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - E1
+     - Low gain compressed first: -27.9 dBm at tt against high gain's -25.2 dBm, -30.2 dBm at
+       ss_cold, because the out2 shunt raised stage 2's input resistance and M3 compressed.
+     - high
+     - A second RANGE-switched shunt on in2 (Rsh2, rsil, 28 ohm; Csh3 and Csh4, 1.8 pF; Msw2,
+       80 um, source at vss) cuts most of the step ahead of M3; stage 2 keeps its rsil shunt on out2
+       (Rsh, Csh1 and Csh2, 0.3 pF, Msw 20 um). s22_hg is mended in the buffer (a 540 ohm rppd
+       shunt on rfout and a 120 um tail).
+     - Project rows p1db_lg_corners and p1db_lg_over_hg: low gain's input 1 dB point -16.96 dBm at
+       worst (ss_cold), at least 8.04 dB above high gain's (ff_cold); stretch row p1db_lg -16.06 dBm
+       at tt, met; *JONRA low-gain compression*.
+   * - E2
+     - The drawn core's wiring cost 2.9 dB of high-gain S21 at ss_hot; the core was one 834 x 121 um
+       row whose nets shared a channel of tracks.
+     - high
+     - The core is redrawn in signal order on a grid of capacitor slots, 363 x 222 um (80,614 um2):
+       the RF line on top with its inductor pins on the top edge, each RF capacitor under the
+       devices it serves, the bias rows and the decap beside them; RF nets are direct wires, and
+       only the bias nets share bars, between the two bias rows.
+     - `make wiring-loss`: 3.0 dB at ss_hot (13.96 dB drawn, 16.99 dB with the 210 wiring capacitors
+       deleted), against a budget of 1.0 dB, missed; about half lies inside the devices and the
+       capacitor plates. Open as wiring_loss in signoff/pending, with three attempts in *JONRA
+       design failures*.
+   * - E3
+     - 11.4 mA at tt against about 7 mA: stage 2 and the buffer bought back the wiring loss.
+     - high
+     - Stage 1 at 4.2 mA from a matched replica, stage 2 at about 2.2 mA; the buffer's tail at
+       120 um, because the wiring loss was not recovered. 10.23 mA at tt, 1.2 mA less than before,
+       against an aim of 9 mA, missed.
+     - Row supply_current_tt tightened to 10.53 mA; supply_current 9.07 to 11.29 mA over the
+       corners; pending current_budget with three attempts.
+   * - E4
+     - M1's replica was a 4.1 um finger at 1:102, apart from M1, with no dummies; M1 had no ring.
+     - medium
+     - MR1 is one 10 um finger at M1's length beside M1's array, between dummies of M1's own
+       geometry, inside the substrate ring that surrounds M1; MR2, one of M2's fingers beside M2's
+       array, makes the replica see M1's Vds. The bias mirrors are interleaved units about a common
+       centre with a dummy at each end.
+     - Row s21_hg_mismatch: 15.59 dB least of 30 samples at ss_hot; LVS of signoff/jonra_core.toml;
+       layout_matching left the pending list.
+   * - E5
+     - With IREF absent the core draws 0.11 to 0.20 mA.
+     - medium
+     - None in this revision: the off state of every bias leg is the power-down mode's, built with
+       it.
+     - None yet; answered with the power-down mode's off-current rows.
+   * - E6
+     - The kit's RF MOS mode was in no run; Magic does not pass rfmode to extracted devices.
+     - medium
+     - One schematic run at ss_hot with rfmode=1 on M1, M2, M3 and M5 against rfmode=0, stated in the
+       datasheet.
+     - `make rfmode`: least high-gain S21 17.83 to 12.27 dB, noise figure 3.39 to 7.15 dB, S11
+       -9.49 to -9.45 dB; M1's gate resistance 0.24 ohm at rfmode=0 and 40.7 ohm at rfmode=1, which
+       the datasheet reads as the RF mode's own bound, not as a drawn figure.
+   * - E7
+     - .ci/run stopped at its install where python3 is Debian's own (externally-managed-environment).
+     - high
+     - numpy, pytest and matplotlib in a venv under build/ from apt's python3-venv, and the tests run
+       from it.
+     - .ci/run on a clean clone under `env -i` with the system's own PATH and an empty HOME.
+   * - E8
+     - The step was flat only at 4 GHz: 14.6 to 15.5 dB at 3.1 GHz and 9.7 to 10.2 dB at 4.8 GHz.
+     - medium
+     - The sp bench prints the step at 3.1 and 4.8 GHz; the cut ahead of M3 moved the tilt the other
+       way.
+     - sp bench: 9.5 to 10.8 dB at 3.1 GHz and 13.4 to 15.5 dB at 4.8 GHz over the corners, against
+       an aim of 10 to 14 dB, missed; open as step_band_edges, and no project row until it holds.
+   * - E9
+     - A switch across part of Rf has no gate drive at ss_cold.
+     - high
+     - No switch across Rf: both RANGE switches have their sources at vss and rangeb on their gates;
+       the in2 shunt runs in2, rsil, cap_cmim, NMOS, vss.
+     - Row gain_step 11.13 to 13.21 dB over the corners; gain_step_ss_hot_wcs 11.47 dB.
+   * - E10
+     - A pull-up that makes an open EN "on" draws current while the macro is off.
+     - medium
+     - None in this revision: EN belongs to the power-down mode.
+     - None yet; answered with the power-down mode.
+   * - E11
+     - Cutting IREF's path leaves the reference current nowhere to go.
+     - medium
+     - None in this revision: the dump path belongs to the power-down mode.
+     - None yet; answered with the power-down mode.
+   * - E12
+     - Below about 8.3 mA at tt, supply_current fails at ss_cold.
+     - medium
+     - The cascode replica MR2 narrowed the spread: ss_cold draws 0.886 of tt (9.07 against
+       10.23 mA); the current stayed above 8.3 mA.
+     - Rows supply_current (9.07 mA least, ss_cold) and supply_current_tt (10.23 mA).
+   * - E13
+     - The model reads open control pins as 0 V.
+     - medium
+     - None in this revision: the model's control pins change with EN, in the power-down work.
+     - None yet; answered with the model bench's open-pin case.
+   * - E14
+     - The matched replica raises the bias current.
+     - low
+     - MP1 resized to 440 um (113 uA at tt into the replica); the bias block draws 0.33 mA with IREF.
+     - Row supply_current_tt; s21_hg_mismatch.
+   * - E15
+     - Two planted faults stopped planting or failing in the new floorplan and switching.
+     - medium
+     - range_polarity puts both switches' gates on RANGE, in the schematic and the layout script;
+       switch_width leaves Msw2 at its former 20 um; layout_wire_overrun draws the sh3 wire from M3's
+       gate, shorting sh3 to in2. Each patched layout was checked with `signoff extract` first.
+     - faults of signoff/jonra.toml (function_tt and model_s21_lg fail as planned) and of
+       signoff/jonra_core.toml (LVS fails as planned).

@@ -26,7 +26,7 @@ bench and no logic fault. The RANGE inverter is two transistors inside the core.
 | pin | direction | function |
 |---|---|---|
 | RFIN | input | RF input, 50 ohm, DC-blocked on chip; connect through the gate inductor Lg |
-| RFOUT | output | RF output, 50 ohm, DC-blocked on chip |
+| RFOUT | output | RF output, 50 ohm, DC-blocked from the follower on chip; a 540 ohm shunt ties it to VSS at DC |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | core ground |
 | VSSRF | ground | return of the degeneration inductor Ls only; give it its own ground connection |
@@ -34,7 +34,8 @@ bench and no logic fault. The RANGE inverter is two transistors inside the core.
 | RANGE | input | 1.2 V CMOS level: high or open selects high gain, low selects low gain |
 
 The drawn core has twelve pins on its edge: vdd, vss, iref, range, rfin, ls, lm_d, lm_s, ld, in2, fb
-and rfout. You place the four inductors between them: Lg from RFIN to rfin (1.8 nH), Ls from ls to
+and rfout. rfin and iref leave on the left edge, every other pin on the top edge, over the devices it serves.
+You place the four inductors between them: Lg from RFIN to rfin (1.8 nH), Ls from ls to
 VSSRF (0.775 nH), Lm from lm_d to lm_s (1.0 nH) and Ld from ld to VDD (6.3 nH). You must also join
 fb to in2 beside the core, which closes stage 2's feedback loop. The two are separate pins only so
 that the loop can be opened for a stability test. netlist/jonra_top.spice shows the connection.
@@ -43,15 +44,21 @@ that the loop can be opened for a stability test. netlist/jonra_top.spice shows 
 
 | RANGE | mode | gain at 4 GHz, tt | what changes |
 |---|---|---|---|
-| high, or open | high gain | 18.3 dB | the low-gain shunt on stage 2's output is open |
-| low | low gain | 6.0 dB | the shunt (Rsh, 2.7 pF, the NMOS switch Msw) loads stage 2's output |
+| high, or open | high gain | 18.4 dB | both low-gain shunts are open |
+| low | low gain | 6.7 dB | a shunt on stage 2's input (Rsh2, 28 ohm; 1.8 pF; the switch Msw2) cuts the signal ahead of M3, and a shunt on its output (Rsh; 0.3 pF; the switch Msw) loads out2 |
 
 RANGE is a static control. A weak long-channel pull-up holds an open pin high, so an unconnected pin
-gives high gain (high-gain S21 with the pin open is 14.5 dB least over the band at ss_hot, the same
-as a driven pin). The low-gain shunt carries no DC current, so RANGE moves no bias point: the
-output envelope comes within 0.5 dB of its final value at most 0.75 ns after a RANGE edge (row
-range_settle below), and a tail of up to 0.3 dB then fades with a time constant near 10 ns. The gain step is untrimmed:
-it is 11.8 to 12.3 dB over the corners, as drawn, with no trim.
+gives high gain (high-gain S21 with the pin open is 13.97 dB least over the band at ss_hot, the same
+as a driven pin). Both switches have their sources at VSS and the full supply on their gates, and
+neither shunt carries DC current, so RANGE moves no bias point: the output envelope comes within
+0.5 dB of its final value at most 1.75 ns after a RANGE edge (row range_settle below). The gain step
+is untrimmed: it is 11.1 to 13.2 dB at 4 GHz over the corners, as drawn, with no trim. Across the
+band it tilts, 9.5 to 10.8 dB at 3.1 GHz and 13.4 to 15.5 dB at 4.8 GHz, because both shunts cut
+through capacitors (open item step_band_edges).
+
+Low gain is the range for strong nearby transmitters, and it compresses later than high gain: the
+input 1 dB point is -17.0 dBm or higher in low gain at every corner, at least 8.0 dB above high
+gain's (p1db bench, extracted core).
 
 ## Operating conditions
 
@@ -74,67 +81,128 @@ its source. Source "extracted" means the transistor benches on the extracted cor
 and "model" the real-number model against them. Unless the run column says otherwise, the figure
 comes from the sign-off run of this revision, `signoff run signoff/jonra.toml`, through the bench
 named. The mismatch row is 30 fixed-seed samples at ss_hot. The last column gives the same row on the
-bare schematic (`signoff sim signoff/jonra.toml BENCH --schematic`, the leaf schematics with no wire
-load), so that you can read the cost of the drawn core's wiring. The chain is centred on the
-extracted core, so the bare schematic runs high on gain and on the step.
+bare schematic (`signoff sim signoff/jonra.toml BENCH --corner X --schematic` at each corner, the
+leaf schematics with no wire load), so that you can read the cost of the drawn core's wiring. The
+chain is centred on the extracted core, so the bare schematic runs high on gain, and at ff_cold its
+K falls to 0.89: the schematic alone is not the product.
 
 | row | limit | worst | corner | source, run | bare schematic |
 |---|---|---|---|---|---|
-| s21_hg: high-gain S21, least over the band | at least 13 dB | 14.45 dB | ss_hot | extracted, sp | 18.19 dB |
-| nf_hg: high-gain noise figure, most over the band | at most 5 dB | 2.97 dB | ss_hot | extracted, noise | 2.94 dB |
-| s11_hg: high-gain S11, most over the band | at most -7 dB | -8.40 dB | ff_cold | extracted, sp | -8.43 dB |
-| s11_lg: low-gain S11, most over the band | at most -7 dB | -8.60 dB | ff_cold | extracted, sp | -7.16 dB |
-| gain_step: step at 4 GHz, untrimmed | 10 to 14 dB | 11.83 to 12.27 dB | ff_cold, tt | extracted, sp | 15.15 to 15.95 dB |
-| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.56 dB | ss_hot | extracted, sp | 18.73 dB |
-| power_hg: supply power, high gain, settled | at most 16 mW (tt) | 13.68 mW | tt | extracted, op | 13.68 mW |
-| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.339, 3.23 | ff_cold | extracted, sp | 1.249, 2.69 |
-| delta_hg, delta_lg: abs(delta), 0.1 to 20 GHz | below 1 | 0.948 | ff_cold | extracted, sp | 0.946 |
-| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB (tt) | 18.15 dB | tt | extracted, tran | 21.70 dB |
-| function: the same at every corner | at least 13 dB | 15.75 dB | ss_hot | extracted, tran | 19.00 dB |
-| loop_pm_hg, loop_pm_lg: stage-2 loop phase margin | at least 45 deg | 89.3, 60.1 deg | tt | extracted, loop | 92.8, 58.5 deg |
-| idle_hg, idle_lg: RFOUT RMS with no input, settled | at most 100 uV | 0.0013 uV | ss_cold | extracted, op | 0.0011 uV |
-| model_s21_hg: model against transistors, 4 GHz | at most 1 dB | 0.059 dB | ss_cold | model, model | |
-| model_s21_lg: the same in low gain | at most 1 dB | 0.108 dB | ss_cold | model, model | |
-| p1db_lg (stretch, tt): low-gain input 1 dB point | at least -20 dBm | -27.9 dBm, missed | tt | extracted, p1db | -28.0 dBm |
-| s22_hg (stretch, tt): high-gain S22, most over the band | at most -10 dB | -10.33 dB | tt | extracted, sp | -12.98 dB |
-| range_settle (stretch): output within 0.5 dB after a RANGE edge | at most 993.6 ns | 0.75 ns | ss_hot | extracted, settle | |
-| supply_current (project): at the sp operating point | 7 to 13 mA | 9.63 to 12.74 mA | ss_cold, ff_cold | extracted, sp | |
-| supply_current_tt (project) | at most 11.5 mA (tt) | 11.40 mA | tt | extracted, sp | |
-| range_open (project): high-gain S21, RANGE pin open | at least 13 dB | 14.45 dB | ss_hot | extracted, range_open | |
-| s21_hg_ff_low_hot (project): S21 at ff, 1.08 V, 125 C | at least 13 dB | 14.52 dB | ff_cold at 1.08 V, 125 C | extracted, sp | 18.32 dB |
-| gain_step_ss_hot_wcs (project): step at ss, 125 C, res wcs | 10 to 14 dB | 11.71 dB | ss_cold at 125 C | extracted, sp | 15.16 dB |
-| gate_conductance (project): conductance into rfin, least, 0.1 to 20 GHz | above 0 | 0.35 mS | ff_cold | extracted, stage (`signoff run signoff/jonra_core.toml`) | |
-| area (project): the core's area | at most 116,000 um2 | 101,272 um2 | | layout, `signoff run signoff/jonra_core.toml` | |
+| s21_hg: high-gain S21, least over the band | at least 13 dB | 13.96 dB | ss_hot | extracted, sp | 17.83 dB |
+| nf_hg: high-gain noise figure, most over the band | at most 5 dB | 3.47 dB | ss_hot | extracted, noise | 3.39 dB |
+| s11_hg: high-gain S11, most over the band | at most -7 dB | -8.38 dB | ff_cold | extracted, sp | -8.33 dB |
+| s11_lg: low-gain S11, most over the band | at most -7 dB | -11.22 dB | ss_cold | extracted, sp | -8.56 dB |
+| gain_step: step at 4 GHz, untrimmed | 10 to 14 dB | 11.13 to 13.21 dB | ff_cold, ss_cold | extracted, sp | 11.61 to 13.26 dB |
+| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.59 dB | ss_hot | extracted, sp | |
+| power_hg: supply power, high gain, settled | at most 16 mW (tt) | 12.28 mW | tt | extracted, op | |
+| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.361, 3.54 | ff_cold, ss_cold | extracted, sp | 0.889, 4.16 |
+| delta_hg, delta_lg: abs(delta), 0.1 to 20 GHz | below 1 | 0.798 | ff_cold | extracted, sp | |
+| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB (tt) | 18.28 dB | tt | extracted, tran | |
+| function: the same at every corner | at least 13 dB | 15.74 dB | ss_hot | extracted, tran | |
+| loop_pm_hg, loop_pm_lg: stage-2 loop phase margin | at least 45 deg | 88.5, 87.5 deg | tt, ff_cold | extracted, loop | |
+| idle_hg, idle_lg: RFOUT RMS with no input, settled | at most 100 uV | 57.3 uV | ff_cold | extracted, op | |
+| model_s21_hg: model against transistors, 4 GHz | at most 1 dB | 0.061 dB | ss_cold | model, model | |
+| model_s21_lg: the same in low gain | at most 1 dB | 0.009 dB | ss_hot | model, model | |
+| p1db_lg (stretch, tt): low-gain input 1 dB point | at least -20 dBm | -16.06 dBm | tt | extracted, p1db | |
+| s22_hg (stretch, tt): high-gain S22, most over the band | at most -10 dB | -10.08 dB | tt | extracted, sp | -14.87 dB |
+| range_settle (stretch): output within 0.5 dB after a RANGE edge | at most 993.6 ns | 1.75 ns | ss_cold | extracted, settle | |
+| supply_current (project): at the sp operating point | 7 to 13 mA | 9.07 to 11.29 mA | ss_cold, ff_cold | extracted, sp | 9.07 to 11.29 mA |
+| supply_current_tt (project) | at most 10.53 mA (tt) | 10.23 mA | tt | extracted, sp | 10.23 mA |
+| p1db_lg_corners (project): low-gain input 1 dB point | at least -20 dBm | -16.96 dBm | ss_cold | extracted, p1db | |
+| p1db_lg_over_hg (project): low gain's 1 dB point less high gain's | at least 6 dB | 8.04 dB | ff_cold | extracted, p1db | |
+| range_open (project): high-gain S21, RANGE pin open | at least 13 dB | 13.97 dB | ss_hot | extracted, range_open | |
+| s21_hg_ff_low_hot (project): S21 at ff, 1.08 V, 125 C | at least 13 dB | 14.17 dB | ff_cold at 1.08 V, 125 C | extracted, sp | |
+| gain_step_ss_hot_wcs (project): step at ss, 125 C, res wcs | 10 to 14 dB | 11.47 dB | ss_cold at 125 C | extracted, sp | |
+| gate_conductance (project): conductance into rfin, least, 0.1 to 20 GHz | above 0 | 0.340 mS | ff_cold | extracted, stage (`signoff run signoff/jonra_core.toml`) | |
+| area (project): the core's area | at most 84,600 um2 | 80,614 um2 | | layout, `signoff run signoff/jonra_core.toml` | |
 
 The noise figure comes from ngspice's `.noise` analysis, with the 50 ohm source taken at 290 K
-whatever the corner's temperature. M1's gate resistance is in no netlist: the transistor model
-carries none and capacitance-only extraction adds none. M1's 42 fingers of 10 um are contacted at
-both ends in the layout, which puts the gate resistance near 1 ohm and costs an estimated 0.1 dB of
-noise figure or less on top of the figures above.
+whatever the corner's temperature. M1's gate resistance is in no extracted netlist: the baseband
+transistor model carries none and capacitance-only extraction adds none. M1's 42 fingers of 10 um are
+contacted at both ends in the layout, which puts the distributed poly resistance near 0.5 ohm and
+costs an estimated 0.1 dB of noise figure or less on top of the figures above. The kit's RF
+transistor mode says much more; see *The kit's RF transistor mode* below.
+
+The idle rows read the RMS of RFOUT over the last 20 ns of a 1 us run from a supply ramp, with no
+input. The supply current has settled by then (it moves 0.002 % or less between the last two 20 ns
+windows at every corner), and what remains at RFOUT is DC, not oscillation: the 540 ohm output shunt
+ties RFOUT to the core's VSS, which sits about 1 mV above the bench's ground through the VSS lead,
+and the 50 ohm load divides that to 44 to 57 uV.
 
 The gain step is untrimmed: the figures above are the drawn core's, and no trim code or fuse sets
 it.
 
-The core's area is 101,272 um2 (834 x 121 um), the sign-off's area figure for jonra_core. The core
+The core's area is 80,614 um2 (363 x 222 um), the sign-off's area figure for jonra_core. The core
 passes the kit's full DRC deck with no error and matches its schematic in LVS. Both sign-off
-configurations, signoff/jonra.toml and signoff/jonra_core.toml, end SIGNOFF PASS; the stretch row
-p1db_lg is missed and gates nothing.
+configurations, signoff/jonra.toml and signoff/jonra_core.toml, end SIGNOFF PASS; every stretch row
+is met.
 
-The specification gives the LNA a budget of about 7 mA. The settled supply current is 11.4 mA at tt
-(13.7 mW): stage 1 draws about 5.2 mA, stage 2 and the buffer about 3 mA each, and the bias about
-0.25 mA. This is over the budget. The plan puts the floor for 13 dB of high-gain S21 at slow-hot near
-8.5 to 9 mA, and the drawn core's wiring costs 3.7 dB of high-gain gain at ss_hot against the bare
-schematic, which stage 2's and the buffer's current buy back. The miss stays open in the project's
-pending list, and the project row supply_current_tt holds the current at 11.5 mA.
+### Wiring loss
+
+`make wiring-loss` reruns the sign-off's own extracted sp run at ss_hot with the wiring capacitors
+(the 210 C lines of the extracted netlist, 1.57 pF) deleted, device junctions kept, and then each RF
+net's wiring alone deleted. Least high-gain S21 at ss_hot is 13.96 dB drawn and 16.99 dB bare: the
+wiring costs 3.0 dB, against the second pass's budget of 1.0 dB, which is missed and open in the
+pending list.
+
+| net | wiring | S21 lost | | net | wiring | S21 lost |
+|---|---|---|---|---|---|---|
+| out2 | 46 fF | 0.87 dB | | vg1 | 80 fF | 0.39 dB |
+| sh4 (in2 shunt's switch node) | 47 fF | 0.72 dB | | ld | 45 fF | 0.34 dB |
+| g5 | 19 fF | 0.33 dB | | sh3 | 15 fF | 0.23 dB |
+| in2 | 12 fF | 0.21 dB | | lm_d | 81 fF | 0.18 dB |
+| lm_s | 35 fF | 0.13 dB | | sh2 | 11 fF | 0.12 dB |
+| fb1 | 15 fF | 0.11 dB | | rfin | 50 fF | 0.11 dB |
+| ls | 81 fF | 0.07 dB | | sh1 | 6 fF | 0.06 dB |
+| s5 | 70 fF | 0.05 dB | | fb, rfout | 2, 51 fF | 0.04, 0.02 dB |
+
+Much of this capacitance is inside the devices and is not wiring that a floorplan can shorten: each
+10 um finger pair couples 1.5 fF from drain to source through its contact strips (65 fF from lm_d to
+ls in M1, 28 fF from ld to lm_s in M2, 10 fF from out2 to vdd in M4), and each 30 um capacitor unit
+has 10 fF from its bottom plate to the substrate (the two in2-shunt units on sh4). The nets that cost
+most per femtofarad are out2 and the in2 shunt's switch node, about 0.02 dB each at ss_hot.
+
+### Supply current
+
+The specification gives the LNA a budget of about 7 mA, and the second pass aimed at 9 mA at tt. The
+settled supply current is 10.23 mA at tt (12.3 mW): stage 1 draws 4.16 mA, stage 2 about 2.2 mA, the
+buffer about 3.4 mA and the bias 0.29 mA from VDD (sp bench and op probes, extracted and schematic). It is 1.2 mA under the first signed-off macro's
+11.4 mA. With stage 2 and the buffer at 2.2 mA each the core drew 8.85 mA, and high-gain S21 at
+ss_hot was 13.00 dB on the drawn core, on the limit; the buffer's tail went back up to hold 1 dB of
+margin. M1's replica is a cascode of one M1 finger and one M2 finger, so it sees M1's Vds, and ss_cold
+draws 0.886 of tt. The miss against both budgets stays open in the project's pending list, and the
+project row supply_current_tt holds the current at 10.53 mA.
 
 The power and idle rows are read over the last 20 ns of a 1 us run from a supply ramp. M1's bias
-starts through the 10 kohm gate resistor and the 4.5 pF input DC block, so the supply current comes
-within 0.5 % of its final value about 510 ns after the ramp starts at tt and 650 ns at ss_cold (the
-op bench's supply current on the extracted core, written out once outside CI).
+starts through the 10 kohm gate resistor and the 4.5 pF input DC block.
 
-Three corner crossings (ss at 125 C with res wcs, ff at -40 C with res bcs, ff at 1.08 V and 125 C)
-were run once on the extracted core (`make crossings`); every binding row holds at each, and the two
-that came within 0.4 dB of a limit are the project rows s21_hg_ff_low_hot and gain_step_ss_hot_wcs.
+### The kit's RF transistor mode
+
+The kit's MOS model has an RF mode, rfmode=1, which adds gate resistance, a non-quasi-static channel
+and a substrate network. Magic does not pass rfmode to extracted devices, so every extracted run
+above uses the baseband model (rfmode=0). `make rfmode` runs the sp and noise benches on the
+schematic at ss_hot with rfmode=1 on M1, M2, M3 and M5 against rfmode=0:
+
+| figure, schematic, ss_hot | rfmode=0 | rfmode=1 | difference |
+|---|---|---|---|
+| high-gain S21, least over the band | 17.83 dB | 12.27 dB | -5.56 dB |
+| high-gain S21 at 4 GHz | 18.59 dB | 14.38 dB | -4.21 dB |
+| high-gain S11, most | -9.49 dB | -9.45 dB | +0.04 dB |
+| low-gain S11, most | -8.76 dB | -8.55 dB | +0.21 dB |
+| high-gain S22, most | -16.16 dB | -17.96 dB | -1.80 dB |
+| gain step at 4 GHz | 12.16 dB | 13.09 dB | +0.93 dB |
+| high-gain noise figure, most | 3.39 dB | 7.15 dB | +3.77 dB |
+
+M1's gate resistance, read from the model at ss and 125 C, is 0.24 ohm at rfmode=0 and 40.7 ohm at
+rfmode=1. The RF mode's gate resistance is a per-device term that does not fall with M1's 42
+fingers, while the drawn gate, contacted at both ends of every finger, has a distributed poly
+resistance near 0.5 ohm. The RF mode's figures are therefore a pessimistic bound for this layout,
+not a prediction, and the baseband model's figures carry an error that this run bounds but does not
+give. A designer who needs the figure between them must measure it.
+
+### Corner crossings
+
+CROSSINGS
 
 ### Figures at 4 GHz by corner
 
@@ -144,15 +212,16 @@ from the p1db bench's stepped tone).
 
 | corner | S21, high / low gain | noise figure, high / low gain | input 1 dB point, high / low gain |
 |---|---|---|---|
-| tt | 18.25 / 5.98 dB | 1.78 / 2.66 dB | -25.2 / -27.9 dBm |
-| ss_hot | 15.84 / 3.93 dB | 2.56 / 4.06 dB | -25.1 / -27.0 dBm |
-| ss_cold | 18.38 / 6.12 dB | 1.42 / 2.15 dB | -27.1 / -30.2 dBm |
-| ff_cold | 19.58 / 7.75 dB | 1.32 / 1.83 dB | -25.0 / -27.8 dBm |
+| tt | 18.37 / 6.67 dB | 2.02 / 4.86 dB | -24.8 / -16.1 dBm |
+| ss_hot | 15.83 / 3.83 dB | 2.83 / 6.57 dB | -24.9 / -15.6 dBm |
+| ss_cold | 18.77 / 5.56 dB | 1.54 / 4.43 dB | -27.2 / -17.0 dBm |
+| ff_cold | 19.77 / 8.64 dB | 1.52 / 3.73 dB | -24.5 / -16.5 dBm |
 
-Low gain compresses at a lower input than high gain: stage 1's gain rises by 3.5 dB in low gain,
-and stage 2's input transistor, with less feedback around it, compresses first. *JONRA low-gain
-compression* (doc/) gives the run, three attempts at a mend, and why the stretch row p1db_lg stays
-open.
+Low gain compresses 8.0 to 10.2 dB later than high gain: the shunt on in2 cuts most of the step
+ahead of stage 2's input transistor, so M3 sees less swing in low gain than in high gain at the same
+input, and the buffer's follower sets the low-gain 1 dB point. *JONRA low-gain compression* (doc/)
+gives the node swings and the runs. The low-gain noise figure is higher than high gain's because the
+in2 shunt attenuates ahead of stage 2's noise.
 
 ## The real-number model
 
@@ -180,8 +249,9 @@ The parameter files, model/jonra_params_{tt,ss_hot,ss_cold,ff_cold}.svh, are gen
 `make model-params` and committed. The model's defaults come from their defines, so a missing file or
 define stops the compile. CI never refits them: the model bench compares the committed model with the
 transistors at each corner, so a slip in the circuit moves only the transistor side. The planted
-fault switch_width, which halves the low-gain switch in the schematic and the layout alike, raises
-low-gain S21 by 2.3 dB at tt, and model_s21_lg catches it.
+fault switch_width, which leaves the in2 shunt's switch Msw2 at its former 20 um in the schematic
+and the layout alike, moves low-gain S21 at 4 GHz 2.1 to 3.1 dB away from the committed model over
+the corners, and model_s21_lg catches it at every corner.
 
 `make model-test` runs the model's self-checking Icarus bench (model/jonra_rnm_tb.sv) on every
 corner's file and on a known-answer file. It checks each range's gain, the range step, the 1 dB point
@@ -228,34 +298,46 @@ band (settle bench at tt, extracted core).
 
 ![Layout](layout.png)
 
-The drawn core (build/gds/jonra_core.gds from `make layout`). The transistor and resistor row runs
-along the top in signal order, from M1 on the left through stage 2 and the buffer to the bias
-mirrors, above a channel of Metal4 tracks; the coupling and bias capacitors sit below their devices
-and the decap array fills the right.
+The drawn core (build/gds/jonra_core.gds from `make layout`), 363 x 222 um. The RF line runs along
+the top in signal order: rfin enters Cin at the left edge, M1 sits in its substrate ring with its
+replica finger and dummies, then M2 with its replica, stage 2 with both low-gain shunts, the buffer,
+and the RANGE inverter; the inductor, feedback and RANGE pins leave from the top edge over their
+devices, and rfout leaves over Cout at the right. Each RF capacitor sits in the row of 30 um slots
+under the devices it serves. Below them are the bias PMOS row, the bias nets' bars, the bias NMOS row
+beside the bias capacitors, and the decap bank in the bottom three rows; vss and vdd drop to the
+decap in one column.
 
 ## Blocks
 
 The core holds four leaf blocks and the supply decap (13.5 pF plain and 32 pF in series with 4 ohm,
 as 34 units of 30 um cap_cmim). Their bias and signal nodes sit at the following DC voltages at tt,
-1.2 V and 27 C (sp bench operating point).
+1.2 V and 27 C (sp bench operating point, extracted core).
 
 | node | block ports | nominal |
 |---|---|---|
-| vg1 | bias out, stage 1 in: M1's gate, through 10 kohm from its replica | 0.54 V |
+| vg1 | bias out, stage 1 in: M1's gate, through 10 kohm from its replica | 0.52 V |
 | vcas | bias out, stage 1 in: cascode gate, one resistor drop below vdd | 1.04 V |
 | vb2 | bias out, stage 2 in: PMOS load's gate, decoupled to vdd | 0.44 V |
 | vb3 | bias out, buffer in: tail's gate | 0.55 V |
 | vg3 | bias out, buffer in: follower's gate bias, one resistor drop below vdd | 1.06 V |
-| lm_d | stage 1: M1's drain | 0.39 V |
-| ld | stage 1: cascode drain | 1.11 V |
-| in2, out2 | stage 2 in and out (one Vgs through Rf) | 0.64 V |
+| lm_d | stage 1: M1's drain | 0.42 V |
+| ld | stage 1: cascode drain | 1.13 V |
+| in2, out2 | stage 2 in and out (one Vgs through Rf) | 0.65 V |
+| s5 | buffer: the follower's source | 0.40 V |
 
-Every signal-path and tail device keeps at least 75 mV of Vds over its saturation voltage at ss_hot
-and ss_cold (`make headroom`, schematic operating point, which extraction does not move).
+M1's replica is a cascode: MR1, one finger of M1's geometry in M1's array, under MR2, one finger of
+M2's geometry in M2's array, with its gate on vcas, so that MR1 sees M1's Vds.
+
+Every signal-path and tail device keeps at least 51 mV of Vds over its saturation voltage at ss_hot
+and ss_cold (`make headroom`, schematic operating point, which extraction does not move; the script
+holds 50 mV). The least are the follower's tail M6 (51 mV at ss_cold, 55 mV at ss_hot), stage 2's
+load M4 (70 mV at ss_hot) and M1 (103 mV at ss_cold).
 
 ## Open items
 
-The project's pending list, printed by CI, holds what is not met: the stretch row p1db_lg, the supply
-current against the budget of about 7 mA, a script of the project's own for the LU.b and wide-line
-spacing rules (the sign-off's DRC runs the kit's full deck, which holds them), and the layout
-matching of M1's replica, which is not common-centroid with M1.
+The project's pending list, printed by CI, holds what is not met: the supply current against the
+budget of about 7 mA and the second pass's aim of 9 mA (current_budget), the wiring loss against its
+1.0 dB budget (wiring_loss), the gain step at the band's edges against the aim of 10 to 14 dB
+(step_band_edges), and a script of the project's own for the LU.b and wide-line spacing rules (the
+sign-off's DRC runs the kit's full deck, which holds them). The power-down mode, the LEF view and
+the model's pin behaviour with the power-down mode are later work.
