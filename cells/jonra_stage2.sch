@@ -74,13 +74,13 @@ C {lab_pin.sym} 350 -50 0 1 {name=l15 sig_type=std_logic lab=out2}
 N 350 30 350 50 {lab=sh1}
 C {lab_pin.sym} 350 50 0 1 {name=l16 sig_type=std_logic lab=sh1}
 T {low-gain output shunt, 2.5 ohm with contacts (6 um wide):
-out2 - Rsh - Csh (two 7.1 um units, 0.15 pF) - Msw - vss;
-the capacitor sets its 4.5 dB of the step, so the
+out2 - Rsh - Csh (two 7.35 um units, 0.16 pF) - Msw - vss;
+the capacitor sets its share of the step, so the
 rsil's and the switch's temperature drift stays small} 290 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 350 200 0 0 {name=Csh1
 model=cap_cmim
-w=7.1u
-l=7.1u
+w=7.35u
+l=7.35u
 m=1
 spiceprefix=X}
 N 350 170 350 150 {lab=sh1}
@@ -89,8 +89,8 @@ N 350 230 350 250 {lab=sh2}
 C {lab_pin.sym} 350 250 0 1 {name=l18 sig_type=std_logic lab=sh2}
 C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=Csh2
 model=cap_cmim
-w=7.1u
-l=7.1u
+w=7.35u
+l=7.35u
 m=1
 spiceprefix=X}
 N 0 970 0 950 {lab=sh1}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 720 250 0 1 {name=l30 sig_type=std_logic lab=vss}
 N 720 200 720 230 {lab=vss}
 C {sg13g2_pr/rsil.sym} 1050 0 0 0 {name=Rsh2
 w=1u
-l=3u
+l=1u
 model=rsil
 body=vss
 spiceprefix=X
@@ -172,30 +172,21 @@ N 1050 -30 1050 -50 {lab=in2}
 C {lab_pin.sym} 1050 -50 0 1 {name=l31 sig_type=std_logic lab=in2}
 N 1050 30 1050 50 {lab=sh3}
 C {lab_pin.sym} 1050 50 0 1 {name=l32 sig_type=std_logic lab=sh3}
-T {low-gain input shunt, 28 ohm: with Cc1 it cuts
-in2 ahead of M3 for most of the step; on the drawn
-core the switch node's wiring weakens the cut, so
-it is shorter than the schematic alone wants; much
-shorter pulls Ld's tank into the band and costs s11
-in low gain} 990 70 0 0 0.3 0.3 {layer=8}
+T {low-gain input shunt, rsil 1 x 1 um, about 9 ohm:
+with Csh3 it cuts in2 ahead of M3 for most of the
+step; in series with the capacitor's 44 ohm it
+keeps the cut's drift over temperature small;
+a stronger cut pulls Ld's tank into the band and
+costs s11 in low gain} 990 70 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1050 200 0 0 {name=Csh3
 model=cap_cmim
 w=30u
 l=30u
 m=1
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1250 200 0 0 {name=Csh4
-model=cap_cmim
-w=30u
-l=30u
-m=1
-spiceprefix=X}
-N 1250 170 1250 150 {lab=sh3}
-C {lab_pin.sym} 1250 150 0 1 {name=l38 sig_type=std_logic lab=sh3}
-N 1250 230 1250 250 {lab=sh4}
-C {lab_pin.sym} 1250 250 0 1 {name=l39 sig_type=std_logic lab=sh4}
-T {Csh3, Csh4: two 30 um units, 2.7 pF (15 ohm),
-so the shunt is resistive and flat in band} 1190 270 0 0 0.3 0.3 {layer=8}
+T {Csh3: one 30 um unit, 0.9 pF (44 ohm at 4 GHz):
+the capacitor, not the rsil, sets most of the shunt,
+so the step drifts less over temperature} 1190 270 0 0 0.3 0.3 {layer=8}
 N 1050 170 1050 150 {lab=sh3}
 C {lab_pin.sym} 1050 150 0 1 {name=l33 sig_type=std_logic lab=sh3}
 N 1050 230 1050 250 {lab=sh4}

@@ -48,14 +48,14 @@ set devices {
     XM4    pmos  90     0.2   9   {out2 vb2 vdd}
     XRf    rppd  0.5    9.1   1   {out2 fb}
     XRsh   rsil  6      0.63  1   {out2 sh1}
-    XCsh1  cap   7.1    7.1   1   {sh1 sh2}
-    XCsh2  cap   7.1    7.1   1   {sh1 sh2}
+    XCsh1  cap   7.35   7.35  1   {sh1 sh2}
+    XCsh2  cap   7.35   7.35  1   {sh1 sh2}
     XMsw   nmos  20     0.13  2   {sh2 rangeb vss}
     XMpu   pmos  0.15   10    1   {range vss vdd}
     XMi1   pmos  4      0.13  1   {rangeb range vdd}
     XMi2   nmos  2      0.13  1   {rangeb range vss}
-    XRsh2  rsil  1      3     1   {in2 sh3}
-    XCsh3  cap   30     30    2   {sh3 sh4}
+    XRsh2  rsil  1      1     1   {in2 sh3}
+    XCsh3  cap   30     30    1   {sh3 sh4}
     XMsw2  nmos  80     0.13  8   {sh4 rangeb vss}
     XCc2   cap   27.6   27.6  1   {g5 out2}
     XRg5   rppd  0.5    20    1   {g5 vg3}
@@ -603,7 +603,7 @@ foreach c {1 2 3} name {XC6 XC1 XC5} {
 caps XCin [expr {([colx 0] + [colx 1]) / 2.0}] [expr {([rowc U] + [rowc M]) / 2.0}] 2 2 33.0
 caps XCcas [colx 2] [rowc U] 1 1
 caps XCfb [colx 3] [rowc U] 1 1
-caps XCsh3 [expr {([colx 4] + [colx 5]) / 2.0}] [rowc U] 2 1 33.0
+caps XCsh3 [colx 5] [rowc U] 1 1
 caps XCc2 [colx 7] [rowc U] 1 1
 caps XCout [expr {([colx 9] + [colx 10]) / 2.0}] [expr {([rowc U] + [rowc M]) / 2.0}] 2 2 33.0
 
@@ -646,8 +646,25 @@ wire m3 1.6 68.0 162.3 [expr {$x_vdd + 1.0}] 162.3
 wire m3 1.2 68.0 164.6 [expr {$x_vss + 1.0}] 164.6
 wire m5 4.0 $x_vss 97.0 $x_vss $y_top
 wire m6 4.0 $x_vdd 97.0 $x_vdd $y_top
-foreach y [list [dict get $rf_buses vss] 105.0 164.6] {up $x_vss $y 3 5 1.0}
-foreach y [list [dict get $rf_buses vdd] 162.3] {up $x_vdd $y 3 6 1.0}
+# each strap meets a bus through a stack at a point of the strap clear of every terminal's drop
+proc free_x {lo hi y} {
+    global T
+    for {set x $lo} {$x <= $hi} {set x [expr {$x + 0.1}]} {
+        set free 1
+        foreach k [array names T] {
+            lassign $T($k) xt yt
+            if {abs($yt - $y) < 12 && abs($xt - $x) < 1.2} {set free 0; break}
+        }
+        if {$free} {return $x}
+    }
+    error "no room on the strap from $lo to $hi at $y"
+}
+foreach y [list [dict get $rf_buses vss] 105.0 164.6] {
+    up [free_x [expr {$x_vss - 1.5}] [expr {$x_vss + 1.5}] $y] $y 3 5 1.0
+}
+foreach y [list [dict get $rf_buses vdd] 162.3] {
+    up [free_x [expr {$x_vdd - 1.3}] [expr {$x_vdd + 1.3}] $y] $y 3 6 1.0
+}
 
 # ---- the bias nets' bars, and each bias terminal's stub to its bar ----
 set y_bar 123.4
@@ -803,15 +820,15 @@ box values [expr {$xc - 1.0}]um [expr {$y_top - 1.0}]um [expr {$xc + 1.0}]um ${y
 label in2 n metal6
 port make
 
-# sh3: Rsh2 to the top plates of Csh3 and Csh4 on B; sh4: Msw2's drain to their bottom plates on A
+# sh3: Rsh2 to the top plate of Csh3 on B; sh4: Msw2's drain to its bottom plate on A
 m4to XRsh2.b $B
-lassign [plate XCsh3 0 1 top n [expr {[tx XRsh2.b] - [colx 5]}] 0] x y
+lassign [plate XCsh3 0 0 top n [expr {[tx XRsh2.b] - [colx 5]}] 0] x y
 wire m4 0.4 [tx XRsh2.b] $B $x $B $x $y
 m4to XMsw2.d $A
-lassign [plate XCsh3 0 1 bottom n 8 0] x y
+lassign [plate XCsh3 0 0 bottom n 8 0] x y
 wire m4 0.4 [tx XMsw2.d] $A $x $A $x $y
 
-# vb2: from its bar up on Metal5 beside Csh4, over to M4's gate
+# vb2: from its bar up on Metal5 beside Csh3, over to M4's gate
 set x_vb2 [expr {[colx 5] + 16.5}]
 cut via4 $x_vb2 $bar(vb2) 0.8
 reach vb2 $x_vb2
@@ -830,7 +847,7 @@ pin fb [tx XRf.b] [ty XRf.b] $y_top
 # sh1: Rsh to the top plates of Csh1 and Csh2 on TopMetal1; sh2: their bottom plates to Msw's drain
 lassign $capu(XCsh1,0,0) x1 y1
 lassign $capu(XCsh2,0,0) x2 y2
-set h [expr {7.1 / 2.0 + 0.6}]
+set h [expr {$width_of(XCsh1) / 2.0 + 0.6}]
 rect m5 [expr {$x1 + $h - 0.5}] [expr {$y1 - 2.0}] [expr {$x2 - $h + 0.5}] [expr {$y1 + 2.0}]
 rect m6 [expr {$x1 + 2.0}] [expr {$y1 - 1.0}] [expr {$x2 - 2.0}] [expr {$y1 + 1.0}]
 up {*}[xy XRsh.b] 2 6
