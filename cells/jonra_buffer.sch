@@ -116,7 +116,7 @@ T {output DC block, 4.5 pF in four 27.5 um
 units: 11 ohm at 3.1 GHz against 50 ohm} 640 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=Rout
 w=1u
-l=1.7u
+l=1.3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -126,11 +126,11 @@ N 1000 -230 1000 -250 {lab=rfout}
 C {lab_pin.sym} 1000 -250 0 1 {name=l20 sig_type=std_logic lab=rfout}
 N 1000 -170 1000 -150 {lab=vss}
 C {lab_pin.sym} 1000 -150 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {output shunt, 540 ohm rppd: the follower's
+T {output shunt, 415 ohm rppd: the follower's
 output resistance climbs toward 88 ohm at 4.8 GHz,
 as its gate sees out2's capacitance; with the
 wider tail this holds s22 under -10 dB at tt on
-the drawn core for 0.4 dB of gain; it ties
+the drawn core for 0.45 dB of gain; it ties
 rfout to vss at DC, so a load returned to another
 ground sees vss's offset through it (55 uV at tt
 in the op bench, 1 mV of lead drop)} 940 -130 0 0 0.3 0.3 {layer=8}

@@ -61,7 +61,7 @@ set devices {
     XRg5   rppd  0.5    20    1   {g5 vg3}
     XM5    nmos  90     0.13  9   {vdd g5 s5}
     XM6    nmos  120    0.2   8   {s5 vb3 vss}
-    XRout  rppd  1      1.7   1   {rfout vss}
+    XRout  rppd  1      1.3   1   {rfout vss}
     XCout  cap   27.5   27.5  4   {s5 rfout}
     xcdec  cap   30     30    10  {vdd vss}
     xcdmp  cap   30     30    24  {vdd dmp}
