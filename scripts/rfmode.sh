@@ -5,19 +5,10 @@
 # (rfmode=0); this run gives that model's error on the four RF devices M1, M2, M3 and M5.
 # The sp and noise benches run as `signoff sim --schematic` makes them; each run folder is then
 # copied, rfmode=1 set on those four instances, rerun with ngspice and measured as the bench's post.
-set -euo pipefail
-top=$(cd "$(dirname "$0")/.." && pwd)
-cd "$top"
+source "$(dirname "$0")/rerun.sh"
 out=build/rfmode
 corner=ss_hot
-rm -rf "$out"
-mkdir -p "$out"
-: "${PDK_ROOT:?PDK_ROOT must be set}"
-export PDK=ihp-sg13g2
-
-figure() { # post.log name: the value of "name = VALUE", as measure.py prints it
-    awk -v n="$2" '$1 == n && $2 == "=" {print $3; exit}' "$1"
-}
+fresh "$out"
 
 for bench in sp noise; do
     signoff sim signoff/jonra.toml "$bench" --corner "$corner" --samples 0 --schematic \
@@ -32,10 +23,7 @@ for bench in sp noise; do
     sed -i -E '/^XM(1|2|3|5) .* sg13_lv_nmos /s/$/ rfmode=1/' "$rf/cells.spice"
     n=$(grep -Ec '^XM(1|2|3|5) .* rfmode=1$' "$rf/cells.spice")
     [ "$n" -eq 4 ] || { echo "rfmode: set on $n devices, not 4" >&2; exit 1; }
-    cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$rf/.spiceinit"
-    (cd "$rf" && ngspice -b run.sp > run.log 2>&1) || { echo "rfmode: ngspice failed in $rf" >&2; tail -20 "$rf/run.log" >&2; exit 1; }
-    (SIGNOFF_DIR="$rf" SIGNOFF_TEMP=125 python3 benches/measure.py "$bench" > "$rf/post.log" 2>&1) \
-        || { echo "rfmode: measure.py failed in $rf" >&2; cat "$rf/post.log" >&2; exit 1; }
+    rerun_folder "$rf" "$bench" 125
 done
 
 printf '%-16s %10s %10s %10s\n' figure rfmode=0 rfmode=1 difference

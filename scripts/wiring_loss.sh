@@ -3,19 +3,10 @@
 # capacitors (the C lines of the extracted netlist) deleted; device junctions stay in each MOS's
 # ad, as, pd and ps. The difference in least high-gain S21 is what the wiring costs. Then each of
 # the RF nets alone: its wiring capacitors deleted, the rest kept, to say where the loss lies.
-set -euo pipefail
-top=$(cd "$(dirname "$0")/.." && pwd)
-cd "$top"
+source "$(dirname "$0")/rerun.sh"
 out=build/wiring_loss
 corner=ss_hot
-rm -rf "$out"
-mkdir -p "$out"
-: "${PDK_ROOT:?PDK_ROOT must be set}"
-export PDK=ihp-sg13g2
-
-figure() { # post.log name: the value of "name = VALUE", as measure.py prints it
-    awk -v n="$2" '$1 == n && $2 == "=" {print $3; exit}' "$1"
-}
+fresh "$out"
 
 signoff sim signoff/jonra.toml sp --corner "$corner" --samples 0 --out "$out/drawn" > "$out/drawn.log" 2>&1 || true
 base="$out/drawn/spec/sp/$corner"
@@ -32,10 +23,7 @@ rerun() { # name awk-condition-on-a-C-line-that-deletes-it
     cp -r "$base" "$run"
     rm -f "$run"/*.dat "$run"/post.log
     awk "!(/^C/ && ($2))" "$base/cells.spice" > "$run/cells.spice"
-    cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run/.spiceinit"
-    (cd "$run" && ngspice -b run.sp > run.log 2>&1) || { echo "wiring-loss: ngspice failed in $run" >&2; tail -20 "$run/run.log" >&2; exit 1; }
-    (SIGNOFF_DIR="$run" SIGNOFF_TEMP=125 python3 benches/measure.py sp > "$run/post.log" 2>&1) \
-        || { echo "wiring-loss: measure.py failed in $run" >&2; cat "$run/post.log" >&2; exit 1; }
+    rerun_folder "$run" sp 125
     figure "$run/post.log" s21_hg_min_db
 }
 
