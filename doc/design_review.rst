@@ -276,13 +276,13 @@ that work, and no row here claims them.
      - Low gain compressed first: -27.9 dBm at tt against high gain's -25.2 dBm, -30.2 dBm at
        ss_cold, because the out2 shunt raised stage 2's input resistance and M3 compressed.
      - high
-     - A second RANGE-switched shunt on in2 (Rsh2, rsil, 28 ohm; Csh3 and Csh4, 1.8 pF; Msw2,
-       80 um, source at vss) cuts most of the step ahead of M3; stage 2 keeps its rsil shunt on out2
-       (Rsh, Csh1 and Csh2, 0.3 pF, Msw 20 um). s22_hg is mended in the buffer (a 540 ohm rppd
-       shunt on rfout and a 120 um tail).
-     - Project rows p1db_lg_corners and p1db_lg_over_hg: low gain's input 1 dB point -16.96 dBm at
-       worst (ss_cold), at least 8.04 dB above high gain's (ff_cold); stretch row p1db_lg -16.06 dBm
-       at tt, met; *JONRA low-gain compression*.
+     - A second RANGE-switched shunt on in2 (Rsh2, rsil, 9 ohm; Csh3, 0.9 pF; Msw2, 80 um, source
+       at vss) cuts most of the step ahead of M3; stage 2 keeps its rsil shunt on out2 (Rsh, Csh1
+       and Csh2, 0.32 pF, Msw 20 um). s22_hg is mended in the buffer (a 415 ohm rppd shunt on rfout
+       and a 120 um tail).
+     - Project rows p1db_lg_corners and p1db_lg_over_hg: low gain's input 1 dB point -17.54 dBm at
+       worst (ff_cold), at least 7.22 dB above high gain's (ff_cold); stretch row p1db_lg -16.63 dBm
+       at tt, met; stretch row s22_hg -10.14 dB at tt, met; *JONRA low-gain compression*.
    * - E2
      - The drawn core's wiring cost 2.9 dB of high-gain S21 at ss_hot; the core was one 834 x 121 um
        row whose nets shared a channel of tracks.
@@ -291,8 +291,8 @@ that work, and no row here claims them.
        the RF line on top with its inductor pins on the top edge, each RF capacitor under the
        devices it serves, the bias rows and the decap beside them; RF nets are direct wires, and
        only the bias nets share bars, between the two bias rows.
-     - `make wiring-loss`: 3.0 dB at ss_hot (13.96 dB drawn, 16.99 dB with the 210 wiring capacitors
-       deleted), against a budget of 1.0 dB, missed; about half lies inside the devices and the
+     - `make wiring-loss`: 2.6 dB at ss_hot (14.37 dB drawn, 16.96 dB with the 204 wiring capacitors
+       deleted), against a budget of 1.0 dB, missed; much of it lies inside the devices and the
        capacitor plates. Open as wiring_loss in signoff/pending, with three attempts in *JONRA
        design failures*.
    * - E3
@@ -310,7 +310,7 @@ that work, and no row here claims them.
        geometry, inside the substrate ring that surrounds M1; MR2, one of M2's fingers beside M2's
        array, makes the replica see M1's Vds. The bias mirrors are interleaved units about a common
        centre with a dummy at each end.
-     - Row s21_hg_mismatch: 15.59 dB least of 30 samples at ss_hot; LVS of signoff/jonra_core.toml;
+     - Row s21_hg_mismatch: 15.88 dB least of 30 samples at ss_hot; LVS of signoff/jonra_core.toml;
        layout_matching left the pending list.
    * - E5
      - With IREF absent the core draws 0.11 to 0.20 mA.
@@ -323,8 +323,8 @@ that work, and no row here claims them.
      - medium
      - One schematic run at ss_hot with rfmode=1 on M1, M2, M3 and M5 against rfmode=0, stated in the
        datasheet.
-     - `make rfmode`: least high-gain S21 17.83 to 12.27 dB, noise figure 3.39 to 7.15 dB, S11
-       -9.49 to -9.45 dB; M1's gate resistance 0.24 ohm at rfmode=0 and 40.7 ohm at rfmode=1, which
+     - `make rfmode`: least high-gain S21 17.78 to 12.22 dB, noise figure 3.38 to 7.14 dB, S11
+       -9.48 to -9.44 dB; M1's gate resistance 0.24 ohm at rfmode=0 and 40.7 ohm at rfmode=1, which
        the datasheet reads as the RF mode's own bound, not as a drawn figure.
    * - E7
      - .ci/run stopped at its install where python3 is Debian's own (externally-managed-environment).
@@ -337,14 +337,16 @@ that work, and no row here claims them.
      - medium
      - The sp bench prints the step at 3.1 and 4.8 GHz; the cut ahead of M3 moved the tilt the other
        way.
-     - sp bench: 9.5 to 10.8 dB at 3.1 GHz and 13.4 to 15.5 dB at 4.8 GHz over the corners, against
-       an aim of 10 to 14 dB, missed; open as step_band_edges, and no project row until it holds.
+     - sp bench: 10.2 to 10.4 dB at 3.1 GHz and 13.9 to 17.1 dB at 4.8 GHz over the corners, against
+       an aim of 10 to 14 dB: held at 3.1 GHz, missed at 4.8 GHz; open as step_band_edges, and no
+       project row until it holds.
    * - E9
      - A switch across part of Rf has no gate drive at ss_cold.
      - high
      - No switch across Rf: both RANGE switches have their sources at vss and rangeb on their gates;
        the in2 shunt runs in2, rsil, cap_cmim, NMOS, vss.
-     - Row gain_step 11.13 to 13.21 dB over the corners; gain_step_ss_hot_wcs 11.47 dB.
+     - Row gain_step 10.64 to 13.51 dB over the corners; gain_step_ss_hot_wcs 13.08 dB; 10.55 to
+       13.08 dB at the three crossings (`make crossings`).
    * - E10
      - A pull-up that makes an open EN "on" draws current while the macro is off.
      - medium

@@ -15,13 +15,14 @@ RFIN --[Lg]--rfin|      ls|--[Ls]--VSSRF   lm_d|--[Lm]--|lm_s        ld|--[Ld]--
             +----------------------------- jonra_core -------------------------------------+
  rfin --Cin--+-- M1 --lm_d       lm_s-- M2 --ld --Cc1-- in2 -- stage 2 --out2--Cc2-- follower --Cout-- RFOUT
              |    ^   source: ls        gate: vcas       Rf (out2 to fb), PMOS load; fb joined to in2 in jonra_top
-             |    +--- Rfb + Cfb <--- ld (R-C feedback)  low-gain shunt: rsil - cap_cmim - NMOS switch
-   jonra_bias: IREF -> mirrors -> M1 replica -> 10 kohm -> M1 gate; vcas, vg3 one resistor below vdd; vb2, vb3
-   RANGE (weak pull-up: open = high gain) -> inverter -> shunt switch; vdd-vss decap 13.5 pF + 32 pF damped
+             |    +--- Rfb + Cfb <--- ld (R-C feedback)  low-gain shunts on in2 and on out2: rsil - cap_cmim - NMOS switch
+   jonra_bias: IREF -> mirrors -> M1 replica (cascode of M1 and M2 fingers) -> 10 kohm -> M1 gate; vcas, vg3 one resistor below vdd; vb2, vb3
+   RANGE (weak pull-up: open = high gain) -> inverter -> both shunt switches; vdd-vss decap 13.5 pF + 32 pF damped
 ```
 
-The core is drawn in Magic by layout/jonra_core.tcl from the kit's device generators, 834 x 121 um,
-and every bench simulates its extracted netlist (capacitance only). A real-number SystemVerilog
+The core is drawn in Magic by layout/jonra_core.tcl from the kit's device generators, 363 x 222 um,
+in signal order with direct RF wires, and every bench simulates its extracted netlist (capacitance
+only). A real-number SystemVerilog
 model, model/jonra_rnm.sv, with one committed parameter file a corner, serves system simulation.
 
 JONRA has no logic. It has no clocked or synthesised circuit, so it has no OpenROAD flow, no logic
@@ -40,33 +41,35 @@ with no wire load: the chain is centred on the extracted core, so the bare schem
 
 | row | limit | worst | at | source | schematic |
 |---|---|---|---|---|---|
-| s21_hg: high-gain S21, least over the band | at least 13 dB | 14.4 dB | ss_hot | extracted | 18.2 dB |
-| nf_hg: high-gain noise figure from .noise | at most 5 dB | 3.0 dB | ss_hot | extracted | 2.9 dB |
-| s11_hg: high-gain S11 | at most -7 dB | -8.4 dB | ff_cold | extracted | -8.4 dB |
-| s11_lg: low-gain S11 | at most -7 dB | -8.6 dB | ff_cold | extracted | -7.2 dB |
-| gain_step: step at 4 GHz, untrimmed | 10 to 14 dB | 11.8 to 12.3 dB | ff_cold, tt | extracted | 15.2 to 16.0 dB (missed) |
-| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.6 dB | ss_hot | extracted | 18.7 dB |
-| power_hg: supply power, high gain | at most 16 mW | 13.7 mW | tt | extracted | 13.7 mW |
-| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.34, 3.23 | ff_cold | extracted | 1.25, 2.69 |
-| delta_hg, delta_lg | below 1 | 0.948 | ff_cold | extracted | 0.946 |
-| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB | 18.1 dB | tt | extracted | 21.7 dB |
-| function: the same at every corner | at least 13 dB | 15.8 dB | ss_hot | extracted | 19.0 dB |
-| loop_pm_hg, loop_pm_lg: stage-2 loop | at least 45 deg | 89.3, 60.1 deg | tt | extracted | 92.8, 58.5 deg |
-| idle_hg, idle_lg: output with no input, settled | at most 100 uV | 0.0013 uV | ss_cold | extracted | 0.0011 uV |
-| model_s21_hg, model_s21_lg: model against transistors at 4 GHz | at most 1 dB | 0.06, 0.11 dB | ss_cold | model | |
-| p1db_lg (stretch): low-gain input P1dB | at least -20 dBm | -27.9 dBm, missed | tt | extracted | -28.0 dBm |
-| s22_hg (stretch): high-gain S22 | at most -10 dB | -10.3 dB | tt | extracted | -13.0 dB |
-| range_settle (stretch): output within 0.5 dB after a RANGE edge | at most 993.6 ns | 0.75 ns | ss_hot | extracted | |
+| s21_hg: high-gain S21, least over the band | at least 13 dB | 14.4 dB | ss_hot | extracted | 17.8 dB |
+| nf_hg: high-gain noise figure from .noise | at most 5 dB | 3.4 dB | ss_hot | extracted | 3.4 dB |
+| s11_hg: high-gain S11 | at most -7 dB | -8.3 dB | ff_cold | extracted | -8.3 dB |
+| s11_lg: low-gain S11 | at most -7 dB | -10.4 dB | ss_cold | extracted | -7.6 dB |
+| gain_step: step at 4 GHz, untrimmed | 10 to 14 dB | 10.6 to 13.5 dB | ff_cold, ss_cold | extracted | 11.0 to 13.2 dB |
+| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.9 dB | ss_hot | extracted | |
+| power_hg: supply power, high gain | at most 16 mW | 12.3 mW | tt | extracted | |
+| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.29, 3.41 | ff_cold | extracted | 1.05, 3.96 |
+| delta_hg, delta_lg | below 1 | 0.787 | ff_cold | extracted | |
+| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB | 18.5 dB | tt | extracted | |
+| function: the same at every corner | at least 13 dB | 15.9 dB | ss_hot | extracted | |
+| loop_pm_hg, loop_pm_lg: stage-2 loop | at least 45 deg | 88.9, 84.7 deg | tt, ff_cold | extracted | |
+| idle_hg, idle_lg: output with no input, settled | at most 100 uV | 70.5 uV (DC offset, see the datasheet) | ff_cold | extracted | |
+| model_s21_hg, model_s21_lg: model against transistors at 4 GHz | at most 1 dB | 0.06, 0.01 dB | ss_cold, ss_hot | model | |
+| p1db_lg (stretch): low-gain input P1dB | at least -20 dBm | -16.6 dBm | tt | extracted | |
+| s22_hg (stretch): high-gain S22 | at most -10 dB | -10.1 dB | tt | extracted | -14.8 dB |
+| range_settle (stretch): output within 0.5 dB after a RANGE edge | at most 993.6 ns | 1.75 ns | ss_hot | extracted | |
 
 The project's own rows, in the same runs, all extracted: the least real part of the admittance into
-the core's rfin pin is 0.35 mS (ff_cold, above 0); the supply current at the sp operating point
-stays between 9.6 and 12.7 mA, and is 11.4 mA at tt against the project's 11.5 mA; high-gain S21 with
-the RANGE pin open is 14.5 dB at ss_hot; the crossing rows give 14.5 dB of S21 at ff, 1.08 V,
-125 C and an 11.7 dB step at ss, 125 C, res wcs. The core's area is 101,272 um2. Three planted faults
-are caught: the RANGE polarity slip, made alike in the schematic and the layout script, by
-function_tt; the low-gain switch drawn at half its width, in both alike, by model_s21_lg; and a
-layout short by LVS. Open items are listed in signoff/pending. The low-gain compression miss is
-analysed in doc/compression.md.
+the core's rfin pin is 0.34 mS (ff_cold, above 0); the supply current at the sp operating point
+stays between 9.1 and 11.3 mA, and is 10.23 mA at tt against the project's 10.53 mA; low gain's input
+1 dB point is -17.5 dBm or higher at every corner and at least 7.2 dB above high gain's; high-gain
+S21 with the RANGE pin open is 14.4 dB at ss_hot; the crossing rows give 14.6 dB of S21 at ff,
+1.08 V, 125 C and a 13.1 dB step at ss, 125 C, res wcs. The core's area is 80,614 um2 against the
+project's 84,600 um2. `make wiring-loss` puts the drawn core's wiring at 2.6 dB of high-gain S21 at
+ss_hot. Three planted faults are caught: both RANGE switches on RANGE instead of its complement,
+made alike in the schematic and the layout script, by function_tt; the in2 shunt's switch left at
+its former width, in both alike, by model_s21_lg; and a layout wire short by LVS. Open items are
+listed in signoff/pending; the low-gain design is in doc/compression.md.
 
 ## Use
 
@@ -91,7 +94,8 @@ bench at every corner), `make crossings` (sp, noise and op at the three corner c
 datasheet's curves and the layout plot), `make switch-loss` (high-gain loss to the low-gain switch,
 at ss_hot and ff_cold), `make p1db-nodes` (each node's compression under the p1db bench's tone),
 `make model-params` (the model's parameter files from the sp, noise and p1db benches at each corner;
-CI never runs it), `make model-test` (the model's self-checking Icarus bench, part of `make test`),
+CI never runs it), `make wiring-loss` (the drawn core's wiring loss at ss_hot, net by net),
+`make rfmode` (the kit's RF transistor mode against the baseband model, schematic at ss_hot), `make model-test` (the model's self-checking Icarus bench, part of `make test`),
 `make model-compression` and `make model-two-tone` (the model's compression curves and IIP3).
 
 ## Benches
@@ -132,8 +136,8 @@ an error and no figure.
 | model/ | jonra_rnm.sv, the real-number model; its tone, compression and two-tone harnesses and its self-checking bench; jonra_params_CORNER.svh, generated by `make model-params` |
 | benches/ | ngspice benches, the bench fixture, measure.py for what ngspice does not measure, model.py (the model bench), crossings.toml (the sign-off configuration with the three crossing corners added) and analysis.toml (benches outside CI: p1db_nodes) |
 | signoff/ | the locked limits, the configuration of the whole LNA (jonra.toml) and of the drawn core (jonra_core.toml), and the pending list |
-| tests/ | tests of measure.py and of the model bench with their known-answer cases, the model's known-answer parameters, and the planted faults (RANGE polarity and the low-gain switch's width, each in schematic and layout, and a layout short) |
-| scripts/ | datasheet and layout plots, the model's parameter runs, the switch-loss, split-resistor, headroom and node-compression runs |
+| tests/ | tests of measure.py and of the model bench with their known-answer cases, the model's known-answer parameters, and the planted faults (RANGE polarity and the in2 switch's width, each in schematic and layout, and a layout wire short) |
+| scripts/ | datasheet and layout plots, the model's parameter runs, the switch-loss, split-resistor, headroom, node-compression, wiring-loss and RF-mode runs, and their shared rerun helpers |
 | doc/ | datasheet with its curves, design failures, design review, corner crossings, low-gain compression |
 
 The project has no script of its own for the kit's LU.b rule (every N+ area outside a well lies

@@ -12,15 +12,17 @@ source at vss and rangeb on its gate.
 
 | shunt | path | what it sets |
 |---|---|---|
-| input | in2, Rsh2 (rsil 1 x 3 um, 28 ohm), Csh3 and Csh4 (1.8 pF), Msw2 (80 um), vss | M3's gate swing: most of the step |
-| output | out2, Rsh (rsil, 2.5 ohm), Csh1 and Csh2 (0.15 pF each), Msw (20 um), vss | the rest of the step |
+| input | in2, Rsh2 (rsil 1 x 1 um, about 9 ohm), Csh3 (0.9 pF), Msw2 (80 um), vss | M3's gate swing: most of the step |
+| output | out2, Rsh (rsil, 2.5 ohm), Csh1 and Csh2 (0.16 pF each), Msw (20 um), vss | the rest of the step |
 
 The input shunt works against Cc1, stage 1's 0.26 pF coupling capacitor, so in low gain M3's gate
 swings less than in high gain at the same input. The output shunt is set by its capacitor, not by
 the rsil or the switch, because both of those rise by about 50 % from -40 to 125 C. M3 is 44 um
-wide, so it runs with more overdrive at its 2.2 mA than the 66.5 um device did. On the drawn core
-the input shunt's switch node carries 47 fF of wiring and plate capacitance, which weakens the cut,
-so Rsh2 is 3 um (28 ohm) where the schematic alone wanted 4 um.
+wide, so it runs with more overdrive at its 2.2 mA than the 66.5 um device did. The input shunt's
+capacitor, 44 ohm at 4 GHz, sets most of its impedance, and Rsh2 with the switch's on-resistance
+only about 19 ohm, so the rsil's and the switch's rise with temperature moves the cut little: the
+step spans 10.6 to 13.5 dB over the corners and 10.5 to 13.1 dB at the crossings. A shunt set by its
+resistance (28 ohm with 1.8 pF) spread it from 9.8 to 13.2 dB.
 
 The input shunt cannot take much more of the step. Through Cc1 it adds capacitance to Ld's tank,
 which pulls stage 1's load resonance down into the band in low gain. That raises ld at 3.1 GHz,
@@ -36,29 +38,29 @@ end, -20 dBm in high gain and -10 dBm in low gain).
 
 | node | block | high gain | low gain |
 |---|---|---|---|
-| vg1 (M1's gate) | stage 1 in | -1.2 dB, none | 3.2 dB, none |
-| lm_d (M1's drain) | stage 1 | 8.7 dB, none | 6.4 dB, none |
-| ld (cascode drain) | stage 1 out | 21.5 dB, none | 21.0 dB, -11.3 dBm |
-| in2 (M3's gate) | stage 2 in | 17.5 dB, none | 8.6 dB, -11.5 dBm |
-| out2 (M3's drain) | stage 2 out | 25.1 dB, -22.0 dBm | 13.2 dB, -14.9 dBm |
-| g5 (follower gate) | buffer | 24.4 dB, -22.0 dBm | 12.6 dB, -14.9 dBm |
-| s5 (follower source) | buffer | 18.6 dB, -24.8 dBm | 6.9 dB, -16.0 dBm |
-| RFOUT | | 18.3 dB, -24.8 dBm | 6.5 dB, -16.1 dBm |
+| vg1 (M1's gate) | stage 1 in | -1.3 dB, none | 3.4 dB, none |
+| lm_d (M1's drain) | stage 1 | 8.9 dB, none | 6.5 dB, none |
+| ld (cascode drain) | stage 1 out | 21.4 dB, none | 22.4 dB, -12.9 dBm |
+| in2 (M3's gate) | stage 2 in | 17.8 dB, none | 8.6 dB, -13.1 dBm |
+| out2 (M3's drain) | stage 2 out | 25.4 dB, -22.2 dBm | 13.2 dB, -15.7 dBm |
+| g5 (follower gate) | buffer | 24.7 dB, -22.3 dBm | 12.5 dB, -15.7 dBm |
+| s5 (follower source) | buffer | 18.8 dB, -25.0 dBm | 6.7 dB, -16.6 dBm |
+| RFOUT | | 18.5 dB, -25.1 dBm | 6.4 dB, -16.6 dBm |
 
 The swing at the step where RFOUT is 1 dB down (fundamental amplitude, same run) is as follows.
 
-| node | high gain, -24 dBm in | low gain, -16 dBm in |
+| node | high gain, -25 dBm in | low gain, -16 dBm in |
 |---|---|---|
-| ld | 252 mV | 555 mV |
-| in2 | 158 mV | 133 mV |
-| out2 | 337 mV | 210 mV |
-| s5 | 149 mV | 99 mV |
-| RFOUT | 143 mV | 95 mV |
+| ld | 223 mV | 643 mV |
+| in2 | 145 mV | 130 mV |
+| out2 | 314 mV | 206 mV |
+| s5 | 139 mV | 96 mV |
+| RFOUT | 133 mV | 92 mV |
 
-In low gain the input shunt cuts M3's gate swing to 133 mV at -16 dBm, against 158 mV in high gain
-8 dB lower, and stage 2 stays within 1 dB up to -14.9 dBm. The follower sets the 1 dB point in both
+In low gain the input shunt cuts M3's gate swing to 130 mV at -16 dBm, against 145 mV in high gain
+9 dB lower, and stage 2 stays within 1 dB up to -15.7 dBm. The follower sets the 1 dB point in both
 ranges: its tail limits the current that it can pull from its load on the negative half-cycle, and
-that load is the 50 ohm port in parallel with the 540 ohm Rout.
+that load is the 50 ohm port in parallel with the 415 ohm Rout.
 
 ## Results
 
@@ -67,12 +69,12 @@ The figures come from the p1db bench on the extracted core, in the sign-off run 
 
 | corner | high gain | low gain | low less high |
 |---|---|---|---|
-| tt | -24.8 dBm | -16.1 dBm | 8.7 dB |
-| ss_hot | -24.9 dBm | -15.6 dBm | 9.3 dB |
-| ss_cold | -27.2 dBm | -17.0 dBm | 10.2 dB |
-| ff_cold | -24.5 dBm | -16.5 dBm | 8.0 dB |
+| tt | -25.1 dBm | -16.6 dBm | 8.4 dB |
+| ss_hot | -25.2 dBm | -15.5 dBm | 9.8 dB |
+| ss_cold | -27.4 dBm | -17.4 dBm | 10.0 dB |
+| ff_cold | -24.8 dBm | -17.5 dBm | 7.2 dB |
 
-Low gain is at least 8.0 dB above high gain and at -17.0 dBm or higher at every corner. On the
+Low gain is at least 7.2 dB above high gain and at -17.6 dBm or higher at every corner. On the
 schematic before the buffer's tail went back to 120 um, the follower's 2.2 mA tail held low gain to
 -19.7 dBm at tt and -20.4 dBm at ff_cold.
 

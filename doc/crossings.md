@@ -16,30 +16,34 @@ three corners added, and writes every printed figure and row to build/crossings/
 
 ## Figures
 
-From one run of `make crossings` on the extracted core, after the re-centring on the drawn core.
+From one run of `make crossings` on the extracted core of this revision (the second pass's redrawn
+core, build/crossings/summary.txt).
 
 | figure | ss_hot_wcs | ff_cold_bcs | ff_hot_low | limit |
 |---|---|---|---|---|
-| high-gain S21, least over the band | 14.5 dB | 17.4 dB | 14.5 dB | at least 13 dB |
-| gain step at 4 GHz | 11.7 dB | 12.1 dB | 11.5 dB | 10 to 14 dB |
-| high-gain S11, most over the band | -8.9 dB | -9.4 dB | -8.3 dB | at most -7 dB |
-| low-gain S11, most over the band | -9.2 dB | -8.2 dB | -8.5 dB | at most -7 dB |
-| Rollett K, least, high gain / low gain | 2.04 / 3.74 | 1.33 / 3.05 | 1.94 / 3.69 | above 1 |
-| abs(delta), most | 0.925 | 0.948 | 0.945 | below 1 |
-| high-gain S22, most over the band | -9.9 dB | -11.0 dB | -10.6 dB | at most -10 dB (stretch, tt) |
-| high-gain noise figure, most over the band | 2.90 dB | 1.54 dB | 2.83 dB | at most 5 dB |
-| supply current, sp operating point | 10.1 mA | 12.9 mA | 11.5 mA | |
-| supply power, settled (op, 1 us) | 10.9 mW | 17.0 mW | 12.5 mW | at most 16 mW (tt only) |
-| idle output, high gain (op, 1 us) | 1.3 nV | 0.04 nV | 8.1 nV | at most 100 uV |
-| supply current drift, last two 20 ns windows | 0.003 % | 0.0001 % | 0.0003 % | |
+| high-gain S21, least over the band | 14.42 dB | 17.81 dB | 14.55 dB | at least 13 dB |
+| gain step at 4 GHz | 13.08 dB | 10.55 dB | 10.92 dB | 10 to 14 dB |
+| gain step at 3.1 / 4.8 GHz | 9.96 / 15.76 dB | 10.64 / 13.90 dB | 9.93 / 13.58 dB | aim 10 to 14 dB |
+| high-gain S11, most over the band | -9.18 dB | -9.26 dB | -8.39 dB | at most -7 dB |
+| low-gain S11, most over the band | -11.69 dB | -10.47 dB | -13.84 dB | at most -7 dB |
+| Rollett K, least, high gain / low gain | 2.08 / 3.68 | 1.28 / 3.45 | 1.99 / 3.67 | above 1 |
+| high-gain S22, most over the band | -9.97 dB | -10.75 dB | -10.91 dB | at most -10 dB (stretch, tt) |
+| high-gain noise figure, most over the band | 3.32 dB | 1.86 dB | 3.35 dB | at most 5 dB |
+| supply current, sp operating point | 9.34 mA | 11.38 mA | 10.35 mA | 7 to 13 mA |
+| supply power, settled (op, 1 us) | 10.1 mW | 15.0 mW | 11.2 mW | at most 16 mW (tt only) |
+| idle output, high gain (op, 1 us) | 54.8 uV | 82.0 uV | 61.6 uV | at most 100 uV |
+| supply current drift, last two 20 ns windows | 0.002 % | 0.0001 % | 0.0003 % | |
 
-Every binding row holds at the three crossings. The supply power at ff_cold_bcs, 17.0 mW, is over
-16 mW, which the specification holds at the typical corner only. High-gain S22 at ss_hot_wcs,
--9.9 dB, is over the stretch row's -10 dB, which the specification asks for at the typical corner.
+Every binding row holds at the three crossings. The idle output is DC, not oscillation: the 415 ohm
+output shunt ties RFOUT to the core's VSS, which sits above the bench's ground by the VSS lead's drop,
+and the supply current has settled. High-gain S22 at ss_hot_wcs, -9.97 dB, is over the stretch row's
+-10 dB, which the specification asks for at the typical corner. The step at 3.1 GHz falls under the
+second pass's aim of 10 dB at ss_hot_wcs and ff_hot_low, and at 4.8 GHz over 14 dB at ss_hot_wcs
+(open item step_band_edges).
 
 ## Crossings kept in CI
 
 Two crossings came within 0.4 dB of a limit in the design review (D6) and are project rows in
 signoff/jonra.toml through `at` on a locked corner whose passives match the crossing:
 s21_hg_ff_low_hot (ff_cold at 1.08 V and 125 C, which is ff_hot_low; its at-run printed the same
-14.5 dB as the crossing) and gain_step_ss_hot_wcs (ss_cold at 125 C, which is ss_hot_wcs).
+14.55 dB as the crossing) and gain_step_ss_hot_wcs (ss_cold at 125 C, which is ss_hot_wcs).

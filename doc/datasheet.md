@@ -26,7 +26,7 @@ bench and no logic fault. The RANGE inverter is two transistors inside the core.
 | pin | direction | function |
 |---|---|---|
 | RFIN | input | RF input, 50 ohm, DC-blocked on chip; connect through the gate inductor Lg |
-| RFOUT | output | RF output, 50 ohm, DC-blocked from the follower on chip; a 540 ohm shunt ties it to VSS at DC |
+| RFOUT | output | RF output, 50 ohm, DC-blocked from the follower on chip; a 415 ohm shunt ties it to VSS at DC |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | core ground |
 | VSSRF | ground | return of the degeneration inductor Ls only; give it its own ground connection |
@@ -44,20 +44,20 @@ that the loop can be opened for a stability test. netlist/jonra_top.spice shows 
 
 | RANGE | mode | gain at 4 GHz, tt | what changes |
 |---|---|---|---|
-| high, or open | high gain | 18.4 dB | both low-gain shunts are open |
-| low | low gain | 6.7 dB | a shunt on stage 2's input (Rsh2, 28 ohm; 1.8 pF; the switch Msw2) cuts the signal ahead of M3, and a shunt on its output (Rsh; 0.3 pF; the switch Msw) loads out2 |
+| high, or open | high gain | 18.5 dB | both low-gain shunts are open |
+| low | low gain | 6.6 dB | a shunt on stage 2's input (Rsh2, 9 ohm; 0.9 pF; the switch Msw2) cuts the signal ahead of M3, and a shunt on its output (Rsh; 0.32 pF; the switch Msw) loads out2 |
 
 RANGE is a static control. A weak long-channel pull-up holds an open pin high, so an unconnected pin
-gives high gain (high-gain S21 with the pin open is 13.97 dB least over the band at ss_hot, the same
+gives high gain (high-gain S21 with the pin open is 14.38 dB least over the band at ss_hot, the same
 as a driven pin). Both switches have their sources at VSS and the full supply on their gates, and
 neither shunt carries DC current, so RANGE moves no bias point: the output envelope comes within
 0.5 dB of its final value at most 1.75 ns after a RANGE edge (row range_settle below). The gain step
-is untrimmed: it is 11.1 to 13.2 dB at 4 GHz over the corners, as drawn, with no trim. Across the
-band it tilts, 9.5 to 10.8 dB at 3.1 GHz and 13.4 to 15.5 dB at 4.8 GHz, because both shunts cut
+is untrimmed: it is 10.6 to 13.5 dB at 4 GHz over the corners, as drawn, with no trim. Across the
+band it tilts, 10.2 to 10.4 dB at 3.1 GHz and 13.9 to 17.1 dB at 4.8 GHz, because both shunts cut
 through capacitors (open item step_band_edges).
 
 Low gain is the range for strong nearby transmitters, and it compresses later than high gain: the
-input 1 dB point is -17.0 dBm or higher in low gain at every corner, at least 8.0 dB above high
+input 1 dB point is -17.6 dBm or higher in low gain at every corner, at least 7.2 dB above high
 gain's (p1db bench, extracted core).
 
 ## Operating conditions
@@ -84,35 +84,35 @@ named. The mismatch row is 30 fixed-seed samples at ss_hot. The last column give
 bare schematic (`signoff sim signoff/jonra.toml BENCH --corner X --schematic` at each corner, the
 leaf schematics with no wire load), so that you can read the cost of the drawn core's wiring. The
 chain is centred on the extracted core, so the bare schematic runs high on gain, and at ff_cold its
-K falls to 0.89: the schematic alone is not the product.
+K falls to 1.05: the schematic alone is not the product.
 
 | row | limit | worst | corner | source, run | bare schematic |
 |---|---|---|---|---|---|
-| s21_hg: high-gain S21, least over the band | at least 13 dB | 13.96 dB | ss_hot | extracted, sp | 17.83 dB |
-| nf_hg: high-gain noise figure, most over the band | at most 5 dB | 3.47 dB | ss_hot | extracted, noise | 3.39 dB |
-| s11_hg: high-gain S11, most over the band | at most -7 dB | -8.38 dB | ff_cold | extracted, sp | -8.33 dB |
-| s11_lg: low-gain S11, most over the band | at most -7 dB | -11.22 dB | ss_cold | extracted, sp | -8.56 dB |
-| gain_step: step at 4 GHz, untrimmed | 10 to 14 dB | 11.13 to 13.21 dB | ff_cold, ss_cold | extracted, sp | 11.61 to 13.26 dB |
-| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.59 dB | ss_hot | extracted, sp | |
+| s21_hg: high-gain S21, least over the band | at least 13 dB | 14.37 dB | ss_hot | extracted, sp | 17.78 dB |
+| nf_hg: high-gain noise figure, most over the band | at most 5 dB | 3.43 dB | ss_hot | extracted, noise | 3.38 dB |
+| s11_hg: high-gain S11, most over the band | at most -7 dB | -8.30 dB | ff_cold | extracted, sp | -8.33 dB |
+| s11_lg: low-gain S11, most over the band | at most -7 dB | -10.38 dB | ss_cold | extracted, sp | -7.56 dB |
+| gain_step: step at 4 GHz, untrimmed | 10 to 14 dB | 10.64 to 13.51 dB | ff_cold, ss_cold | extracted, sp | 10.96 to 13.18 dB |
+| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.88 dB | ss_hot | extracted, sp | |
 | power_hg: supply power, high gain, settled | at most 16 mW (tt) | 12.28 mW | tt | extracted, op | |
-| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.361, 3.54 | ff_cold, ss_cold | extracted, sp | 0.889, 4.16 |
-| delta_hg, delta_lg: abs(delta), 0.1 to 20 GHz | below 1 | 0.798 | ff_cold | extracted, sp | |
-| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB (tt) | 18.28 dB | tt | extracted, tran | |
-| function: the same at every corner | at least 13 dB | 15.74 dB | ss_hot | extracted, tran | |
-| loop_pm_hg, loop_pm_lg: stage-2 loop phase margin | at least 45 deg | 88.5, 87.5 deg | tt, ff_cold | extracted, loop | |
-| idle_hg, idle_lg: RFOUT RMS with no input, settled | at most 100 uV | 57.3 uV | ff_cold | extracted, op | |
-| model_s21_hg: model against transistors, 4 GHz | at most 1 dB | 0.061 dB | ss_cold | model, model | |
-| model_s21_lg: the same in low gain | at most 1 dB | 0.009 dB | ss_hot | model, model | |
-| p1db_lg (stretch, tt): low-gain input 1 dB point | at least -20 dBm | -16.06 dBm | tt | extracted, p1db | |
-| s22_hg (stretch, tt): high-gain S22, most over the band | at most -10 dB | -10.08 dB | tt | extracted, sp | -14.87 dB |
-| range_settle (stretch): output within 0.5 dB after a RANGE edge | at most 993.6 ns | 1.75 ns | ss_cold | extracted, settle | |
+| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.288, 3.41 | ff_cold | extracted, sp | 1.053, 3.96 |
+| delta_hg, delta_lg: abs(delta), 0.1 to 20 GHz | below 1 | 0.787 | ff_cold | extracted, sp | |
+| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB (tt) | 18.45 dB | tt | extracted, tran | |
+| function: the same at every corner | at least 13 dB | 15.94 dB | ss_hot | extracted, tran | |
+| loop_pm_hg, loop_pm_lg: stage-2 loop phase margin | at least 45 deg | 88.9, 84.7 deg | tt, ff_cold | extracted, loop | |
+| idle_hg, idle_lg: RFOUT RMS with no input, settled | at most 100 uV | 70.5 uV | ff_cold | extracted, op | |
+| model_s21_hg: model against transistors, 4 GHz | at most 1 dB | 0.064 dB | ss_cold | model, model | |
+| model_s21_lg: the same in low gain | at most 1 dB | 0.010 dB | ss_hot | model, model | |
+| p1db_lg (stretch, tt): low-gain input 1 dB point | at least -20 dBm | -16.63 dBm | tt | extracted, p1db | |
+| s22_hg (stretch, tt): high-gain S22, most over the band | at most -10 dB | -10.14 dB | tt | extracted, sp | -14.76 dB |
+| range_settle (stretch): output within 0.5 dB after a RANGE edge | at most 993.6 ns | 1.75 ns | ss_hot | extracted, settle | |
 | supply_current (project): at the sp operating point | 7 to 13 mA | 9.07 to 11.29 mA | ss_cold, ff_cold | extracted, sp | 9.07 to 11.29 mA |
 | supply_current_tt (project) | at most 10.53 mA (tt) | 10.23 mA | tt | extracted, sp | 10.23 mA |
-| p1db_lg_corners (project): low-gain input 1 dB point | at least -20 dBm | -16.96 dBm | ss_cold | extracted, p1db | |
-| p1db_lg_over_hg (project): low gain's 1 dB point less high gain's | at least 6 dB | 8.04 dB | ff_cold | extracted, p1db | |
-| range_open (project): high-gain S21, RANGE pin open | at least 13 dB | 13.97 dB | ss_hot | extracted, range_open | |
-| s21_hg_ff_low_hot (project): S21 at ff, 1.08 V, 125 C | at least 13 dB | 14.17 dB | ff_cold at 1.08 V, 125 C | extracted, sp | |
-| gain_step_ss_hot_wcs (project): step at ss, 125 C, res wcs | 10 to 14 dB | 11.47 dB | ss_cold at 125 C | extracted, sp | |
+| p1db_lg_corners (project): low-gain input 1 dB point | at least -20 dBm | -17.54 dBm | ff_cold | extracted, p1db | |
+| p1db_lg_over_hg (project): low gain's 1 dB point less high gain's | at least 6 dB | 7.22 dB | ff_cold | extracted, p1db | |
+| range_open (project): high-gain S21, RANGE pin open | at least 13 dB | 14.38 dB | ss_hot | extracted, range_open | |
+| s21_hg_ff_low_hot (project): S21 at ff, 1.08 V, 125 C | at least 13 dB | 14.55 dB | ff_cold at 1.08 V, 125 C | extracted, sp | |
+| gain_step_ss_hot_wcs (project): step at ss, 125 C, res wcs | 10 to 14 dB | 13.08 dB | ss_cold at 125 C | extracted, sp | |
 | gate_conductance (project): conductance into rfin, least, 0.1 to 20 GHz | above 0 | 0.340 mS | ff_cold | extracted, stage (`signoff run signoff/jonra_core.toml`) | |
 | area (project): the core's area | at most 84,600 um2 | 80,614 um2 | | layout, `signoff run signoff/jonra_core.toml` | |
 
@@ -125,9 +125,10 @@ transistor mode says much more; see *The kit's RF transistor mode* below.
 
 The idle rows read the RMS of RFOUT over the last 20 ns of a 1 us run from a supply ramp, with no
 input. The supply current has settled by then (it moves 0.002 % or less between the last two 20 ns
-windows at every corner), and what remains at RFOUT is DC, not oscillation: the 540 ohm output shunt
+windows at every corner), and what remains at RFOUT is DC, not oscillation: the 415 ohm output shunt
 ties RFOUT to the core's VSS, which sits about 1 mV above the bench's ground through the VSS lead,
-and the 50 ohm load divides that to 44 to 57 uV.
+and the 50 ohm load divides that to 54 to 71 uV over the corners (82 uV at the ff, -40 C, res bcs
+crossing).
 
 The gain step is untrimmed: the figures above are the drawn core's, and no trim code or fuse sets
 it.
@@ -140,36 +141,36 @@ is met.
 ### Wiring loss
 
 `make wiring-loss` reruns the sign-off's own extracted sp run at ss_hot with the wiring capacitors
-(the 210 C lines of the extracted netlist, 1.57 pF) deleted, device junctions kept, and then each RF
-net's wiring alone deleted. Least high-gain S21 at ss_hot is 13.96 dB drawn and 16.99 dB bare: the
-wiring costs 3.0 dB, against the second pass's budget of 1.0 dB, which is missed and open in the
-pending list.
+(the 204 C lines of the extracted netlist, 1.56 pF) deleted, device junctions kept, and then each RF
+net's wiring alone deleted. Least high-gain S21 at ss_hot is 14.37 dB drawn and 16.96 dB bare: the
+wiring costs 2.6 dB, against the second pass's budget of 1.0 dB, which is missed and open in the
+pending list. The first signed-off core, one row with a shared channel, lost 2.9 dB with a lighter
+low-gain network.
 
 | net | wiring | S21 lost | | net | wiring | S21 lost |
 |---|---|---|---|---|---|---|
-| out2 | 46 fF | 0.87 dB | | vg1 | 80 fF | 0.39 dB |
-| sh4 (in2 shunt's switch node) | 47 fF | 0.72 dB | | ld | 45 fF | 0.34 dB |
-| g5 | 19 fF | 0.33 dB | | sh3 | 15 fF | 0.23 dB |
-| in2 | 12 fF | 0.21 dB | | lm_d | 81 fF | 0.18 dB |
-| lm_s | 35 fF | 0.13 dB | | sh2 | 11 fF | 0.12 dB |
-| fb1 | 15 fF | 0.11 dB | | rfin | 50 fF | 0.11 dB |
-| ls | 81 fF | 0.07 dB | | sh1 | 6 fF | 0.06 dB |
+| out2 | 46 fF | 0.84 dB | | sh4 (in2 shunt's switch node) | 34 fF | 0.42 dB |
+| vg1 | 80 fF | 0.32 dB | | g5 | 18 fF | 0.30 dB |
+| ld | 45 fF | 0.28 dB | | in2 | 13 fF | 0.20 dB |
+| lm_d | 81 fF | 0.20 dB | | sh2 | 11 fF | 0.12 dB |
+| lm_s | 35 fF | 0.11 dB | | rfin | 50 fF | 0.11 dB |
+| sh3 | 9 fF | 0.09 dB | | ls | 81 fF | 0.08 dB |
+| sh1 | 6 fF | 0.06 dB | | fb1 | 15 fF | 0.05 dB |
 | s5 | 70 fF | 0.05 dB | | fb, rfout | 2, 51 fF | 0.04, 0.02 dB |
 
 Much of this capacitance is inside the devices and is not wiring that a floorplan can shorten: each
 10 um finger pair couples 1.5 fF from drain to source through its contact strips (65 fF from lm_d to
 ls in M1, 28 fF from ld to lm_s in M2, 10 fF from out2 to vdd in M4), and each 30 um capacitor unit
-has 10 fF from its bottom plate to the substrate (the two in2-shunt units on sh4). The nets that cost
-most per femtofarad are out2 and the in2 shunt's switch node, about 0.02 dB each at ss_hot.
+has 10 fF from its bottom plate to the substrate (the in2 shunt's unit on sh4, Cc2's on out2). The
+nets that cost most per femtofarad are out2, g5 and in2, about 0.02 dB each at ss_hot.
 
 ### Supply current
 
 The specification gives the LNA a budget of about 7 mA, and the second pass aimed at 9 mA at tt. The
 settled supply current is 10.23 mA at tt (12.3 mW): stage 1 draws 4.16 mA, stage 2 about 2.2 mA, the
-buffer about 3.4 mA and the bias 0.29 mA from VDD (sp bench and op probes, extracted and schematic). It is 1.2 mA under the first signed-off macro's
-11.4 mA. With stage 2 and the buffer at 2.2 mA each the core drew 8.85 mA, and high-gain S21 at
-ss_hot was 13.00 dB on the drawn core, on the limit; the buffer's tail went back up to hold 1 dB of
-margin. M1's replica is a cascode of one M1 finger and one M2 finger, so it sees M1's Vds, and ss_cold
+buffer about 3.4 mA and the bias 0.29 mA from VDD (sp bench and op probes, extracted and schematic). It is 1.2 mA under the first signed-off macro's 11.4 mA. With stage 2 and the buffer
+at 2.2 mA each the core drew 8.85 mA, and high-gain S21 at ss_hot was 13.00 dB on the drawn core, on
+the limit; the buffer's tail went back up to hold 1 dB of margin (14.37 dB now). M1's replica is a cascode of one M1 finger and one M2 finger, so it sees M1's Vds, and ss_cold
 draws 0.886 of tt. The miss against both budgets stays open in the project's pending list, and the
 project row supply_current_tt holds the current at 10.53 mA.
 
@@ -185,13 +186,13 @@ schematic at ss_hot with rfmode=1 on M1, M2, M3 and M5 against rfmode=0:
 
 | figure, schematic, ss_hot | rfmode=0 | rfmode=1 | difference |
 |---|---|---|---|
-| high-gain S21, least over the band | 17.83 dB | 12.27 dB | -5.56 dB |
-| high-gain S21 at 4 GHz | 18.59 dB | 14.38 dB | -4.21 dB |
-| high-gain S11, most | -9.49 dB | -9.45 dB | +0.04 dB |
-| low-gain S11, most | -8.76 dB | -8.55 dB | +0.21 dB |
-| high-gain S22, most | -16.16 dB | -17.96 dB | -1.80 dB |
-| gain step at 4 GHz | 12.16 dB | 13.09 dB | +0.93 dB |
-| high-gain noise figure, most | 3.39 dB | 7.15 dB | +3.77 dB |
+| high-gain S21, least over the band | 17.78 dB | 12.22 dB | -5.56 dB |
+| high-gain S21 at 4 GHz | 18.51 dB | 14.31 dB | -4.20 dB |
+| high-gain S11, most | -9.48 dB | -9.44 dB | +0.04 dB |
+| low-gain S11, most | -7.60 dB | -8.04 dB | -0.45 dB |
+| high-gain S22, most | -16.76 dB | -18.44 dB | -1.67 dB |
+| gain step at 4 GHz | 12.80 dB | 13.94 dB | +1.14 dB |
+| high-gain noise figure, most | 3.38 dB | 7.14 dB | +3.76 dB |
 
 M1's gate resistance, read from the model at ss and 125 C, is 0.24 ohm at rfmode=0 and 40.7 ohm at
 rfmode=1. The RF mode's gate resistance is a per-device term that does not fall with M1's 42
@@ -202,7 +203,12 @@ give. A designer who needs the figure between them must measure it.
 
 ### Corner crossings
 
-CROSSINGS
+Three corner crossings (ss at 125 C with res wcs, ff at -40 C with res bcs, ff at 1.08 V and 125 C)
+were run once on the extracted core (`make crossings`, recorded in *Corner crossings*): every
+binding row holds at each. The least margins there are high-gain S21 14.42 dB (ss_hot_wcs), the step
+10.55 to 13.08 dB, and the idle output 82 uV (ff_cold_bcs, the DC offset above). The two crossings
+that came within 0.4 dB of a limit in the first cut stay project rows, s21_hg_ff_low_hot and
+gain_step_ss_hot_wcs.
 
 ### Figures at 4 GHz by corner
 
@@ -212,12 +218,12 @@ from the p1db bench's stepped tone).
 
 | corner | S21, high / low gain | noise figure, high / low gain | input 1 dB point, high / low gain |
 |---|---|---|---|
-| tt | 18.37 / 6.67 dB | 2.02 / 4.86 dB | -24.8 / -16.1 dBm |
-| ss_hot | 15.83 / 3.83 dB | 2.83 / 6.57 dB | -24.9 / -15.6 dBm |
-| ss_cold | 18.77 / 5.56 dB | 1.54 / 4.43 dB | -27.2 / -17.0 dBm |
-| ff_cold | 19.77 / 8.64 dB | 1.52 / 3.73 dB | -24.5 / -16.5 dBm |
+| tt | 18.55 / 6.56 dB | 2.00 / 4.73 dB | -25.1 / -16.6 dBm |
+| ss_hot | 16.02 / 2.99 dB | 2.80 / 6.93 dB | -25.2 / -15.5 dBm |
+| ss_cold | 18.95 / 5.44 dB | 1.53 / 4.33 dB | -27.4 / -17.4 dBm |
+| ff_cold | 19.94 / 9.30 dB | 1.50 / 3.27 dB | -24.8 / -17.5 dBm |
 
-Low gain compresses 8.0 to 10.2 dB later than high gain: the shunt on in2 cuts most of the step
+Low gain compresses 7.2 to 10.0 dB later than high gain: the shunt on in2 cuts most of the step
 ahead of stage 2's input transistor, so M3 sees less swing in low gain than in high gain at the same
 input, and the buffer's follower sets the low-gain 1 dB point. *JONRA low-gain compression* (doc/)
 gives the node swings and the runs. The low-gain noise figure is higher than high gain's because the
@@ -250,7 +256,7 @@ The parameter files, model/jonra_params_{tt,ss_hot,ss_cold,ff_cold}.svh, are gen
 define stops the compile. CI never refits them: the model bench compares the committed model with the
 transistors at each corner, so a slip in the circuit moves only the transistor side. The planted
 fault switch_width, which leaves the in2 shunt's switch Msw2 at its former 20 um in the schematic
-and the layout alike, moves low-gain S21 at 4 GHz 2.1 to 3.1 dB away from the committed model over
+and the layout alike, moves low-gain S21 at 4 GHz 1.3 to 3.0 dB away from the committed model over
 the corners, and model_s21_lg catches it at every corner.
 
 `make model-test` runs the model's self-checking Icarus bench (model/jonra_rnm_tb.sv) on every
@@ -261,8 +267,8 @@ and `make model-two-tone` give the records that are too long for CI:
 
 | figure, model, tt parameters | high gain | low gain | run |
 |---|---|---|---|
-| input 1 dB point, from the compression curve | -25.1 dBm | -27.9 dBm | `make model-compression` |
-| input third-order intercept, two tones each 20 dB under the range's 1 dB point | -16.2 dBm | -18.9 dBm | `make model-two-tone` |
+| input 1 dB point, from the compression curve in 1 dB steps | -24.9 dBm | -17.1 dBm | `make model-compression` |
+| input third-order intercept, two tones each 20 dB under the range's 1 dB point | -16.1 dBm | -7.6 dBm | `make model-two-tone` |
 
 A tanh limiter's IIP3 follows from its 1 dB point alone (about 9 dB above it), so the two-tone
 figures are the model's, not a measurement of the transistors. The two-tone run keeps the model's

@@ -206,17 +206,31 @@ generator puts the first terminal.
 ### Wiring loss over its budget
 
 `make wiring-loss` gave 3.0 dB at the first redraw, 3.2 dB once stage 2 and the buffer had their
-second-pass sizes, and 3.0 dB with the final sizes, against a budget of 1.0 dB. Of the extracted capacitance, a large share lies inside
+second-pass sizes, 3.1 dB with the buses raised and the lane wires narrowed, and 2.6 dB once the in2
+shunt was one capacitor unit, against a budget of 1.0 dB. Of the extracted capacitance, a large share lies inside
 the devices: each 10 um finger pair couples 1.5 fF drain to source (M1 65 fF from lm_d to ls, M2 28 fF
 from ld to lm_s, M4 10 fF from out2 to vdd), and each 30 um capacitor unit has 10 fF from its bottom
-plate to the substrate. The most sensitive nets are out2 and the in2 shunt's switch node, about
+plate to the substrate. The most sensitive nets are out2, g5, in2 and the in2 shunt's switch node, about
 0.02 dB per fF at ss_hot. Raising the buses away from the lane wires and narrowing those wires moved
-the loss by 0.03 dB. The loss stays open in signoff/pending.
+the loss by 0.03 dB; dropping one of the in2 shunt's two capacitor units took 13 fF off its switch
+node. The loss stays open in signoff/pending.
 
 ### High-gain S21 at its limit with 8.9 mA
 
 With stage 2 and the buffer cut to about 2.2 mA each (8.85 mA at tt), high-gain S21 was 13.00 dB at
 ss_hot on the drawn core, on the limit. Lightening the in2 shunt (one 0.9 pF unit, a 40 um switch)
 and a larger Cc1 with Ld at 5.6 nH gave 14.0 dB but took K to 0.92 at ff_cold and the step to 9.6 dB
-there. The fix was the buffer's tail back to 120 um with a 540 ohm output shunt: 14.0 dB at ss_hot for
-10.23 mA at tt.
+there; adding 40 % to the buffer's tail with a 16 um Cc1 and Ld at 6.0 nH gave 14.45 dB at 9.95 mA but
+K 0.49 at ff_cold. These two were reruns of the extracted sp run folders with the device widths
+edited, not redrawn cores. The fix was the buffer's tail back to 120 um with an output shunt to hold s22: 14.0 dB at ss_hot for
+10.23 mA at tt, and 14.4 dB once the in2 shunt was one capacitor unit.
+
+### The step spread over temperature at a crossing
+
+With the in2 shunt set by its resistance (28 ohm rsil and switch against 1.8 pF), the step ran from
+9.8 dB at the crossing of ff, 1.08 V and 125 C to 13.2 dB at ss_cold (`make crossings`): the rsil and
+the switch rise with temperature and weaken the cut, and the binding gain_step row missed at the
+crossing. Lengthening or shortening the rsil, or widening the switch, moved the whole range without
+narrowing it. The fix was a shunt set by its capacitor: one 0.9 pF unit (44 ohm at 4 GHz) behind a
+1 um rsil, with the out2 capacitors at 7.35 um; the step then spans 10.6 to 13.5 dB over the corners
+and 10.5 to 13.1 dB at the crossings.
