@@ -21,8 +21,9 @@ N 0 130 0 150 {lab=g5}
 C {lab_pin.sym} 0 150 0 1 {name=l7 sig_type=std_logic lab=g5}
 N 0 70 0 50 {lab=in3}
 C {lab_pin.sym} 0 50 0 1 {name=l8 sig_type=std_logic lab=in3}
-T {coupling to the follower gate, 1.15 pF;
-bottom plate on out2, 0.04 dB better than on g5} -60 170 0 0 0.3 0.3 {layer=8}
+T {coupling to the follower gate, 1.15 pF; bottom
+plate on out2: on the drawn core out2 and g5 each
+lose about 0.02 dB of S21 a femtofarad at ss_hot} -60 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=Rg5
 w=0.5u
 l=20u
@@ -52,7 +53,7 @@ N 370 -170 370 -150 {lab=s5}
 C {lab_pin.sym} 370 -150 0 1 {name=l13 sig_type=std_logic lab=s5}
 N 370 -200 460 -200 {lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {source follower, 90 um at 2.2 mA
+T {source follower, 90 um at about 3.5 mA
 into 50 ohm} 290 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 100 0 0 {name=M6
 l=0.2u
@@ -69,9 +70,9 @@ N 370 130 370 150 {lab=vss}
 C {lab_pin.sym} 370 150 0 1 {name=l17 sig_type=std_logic lab=vss}
 N 370 100 370 130 {lab=vss}
 T {tail current source, 51 times MR6 from vb3:
-the follower's gm buys back the drawn core's
-wiring loss at 4.8 GHz (0.7 dB at ss_hot for
-1.4 mA); 0.2 um long: less drain capacitance on s5} 290 170 0 0 0.3 0.3 {layer=8}
+the follower's gm buys back part of the drawn
+core's wiring loss at 4.8 GHz; 0.2 um long:
+less drain capacitance on s5} 290 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=Cout1
 model=cap_cmim
 w=27.5u
@@ -130,7 +131,7 @@ T {output shunt, 415 ohm rppd: the follower's
 output resistance climbs toward 88 ohm at 4.8 GHz,
 as its gate sees out2's capacitance; with the
 wider tail this holds s22 under -10 dB at tt on
-the drawn core for 0.45 dB of gain; it ties
-rfout to vss at DC, so a load returned to another
-ground sees vss's offset through it (55 uV at tt
-in the op bench, 1 mV of lead drop)} 940 -130 0 0 0.3 0.3 {layer=8}
+the drawn core for about half a dB of gain; it
+ties rfout to vss at DC, so a load returned to
+another ground sees vss's offset through it
+(67 uV at tt in the op bench)} 940 -130 0 0 0.3 0.3 {layer=8}

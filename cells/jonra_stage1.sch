@@ -57,8 +57,9 @@ N 300 870 300 850 {lab=rfin}
 C {lab_pin.sym} 300 850 0 1 {name=l12_cin4 sig_type=std_logic lab=rfin}
 T {DC block, 4.5 pF in four 27.5 um units
 (30 um generator limit): large against the
-gate, so M1 sets the match; bottom plates on vg1,
-which costs 0.02 dB less than rfin when drawn} -60 170 0 0 0.3 0.3 {layer=8}
+gate, so M1 sets the match; top plates on vg1,
+so each unit's bottom plate (10 fF to the substrate)
+sits on rfin, ahead of the match} -60 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 100 0 0 {name=M1
 l=0.13u
 w=420u

@@ -113,7 +113,7 @@ C {lab_pin.sym} 370 450 0 1 {name=l21 sig_type=std_logic lab=vss}
 N 370 400 370 430 {lab=vss}
 T {20 um switch, source at vss: full gate
 drive; its on-resistance is small beside
-Csh's 260 ohm, and its off capacitance small} 290 470 0 0 0.3 0.3 {layer=8}
+Csh's 240 ohm, and its off capacitance small} 290 470 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -250 0 0 {name=Mpu
 l=10u
 w=0.15u
@@ -174,7 +174,7 @@ N 1050 30 1050 50 {lab=sh3}
 C {lab_pin.sym} 1050 50 0 1 {name=l32 sig_type=std_logic lab=sh3}
 T {low-gain input shunt, rsil 1 x 1 um, about 9 ohm:
 with Csh3 it cuts in2 ahead of M3 for most of the
-step; in series with the capacitor's 44 ohm it
+step; in series with the capacitor's 29 ohm it
 keeps the cut's drift over temperature small;
 a stronger cut pulls Ld's tank into the band and
 costs s11 in low gain} 990 70 0 0 0.3 0.3 {layer=8}
@@ -184,8 +184,8 @@ w=30u
 l=30u
 m=1
 spiceprefix=X}
-T {Csh3: one 30 um unit, 0.9 pF (44 ohm at 4 GHz):
-the capacitor, not the rsil, sets most of the shunt,
+T {Csh3: one 30 um unit, 1.35 pF (29 ohm at 4 GHz):
+the capacitor, more than the rsil, sets the shunt,
 so the step drifts less over temperature} 1190 270 0 0 0.3 0.3 {layer=8}
 N 1050 170 1050 150 {lab=sh3}
 C {lab_pin.sym} 1050 150 0 1 {name=l33 sig_type=std_logic lab=sh3}

@@ -276,9 +276,9 @@ that work, and no row here claims them.
      - Low gain compressed first: -27.9 dBm at tt against high gain's -25.2 dBm, -30.2 dBm at
        ss_cold, because the out2 shunt raised stage 2's input resistance and M3 compressed.
      - high
-     - A second RANGE-switched shunt on in2 (Rsh2, rsil, 9 ohm; Csh3, 0.9 pF; Msw2, 80 um, source
+     - A second RANGE-switched shunt on in2 (Rsh2, rsil, 9 ohm; Csh3, 1.35 pF; Msw2, 80 um, source
        at vss) cuts most of the step ahead of M3; stage 2 keeps its rsil shunt on out2 (Rsh, Csh1
-       and Csh2, 0.32 pF, Msw 20 um). s22_hg is mended in the buffer (a 415 ohm rppd shunt on rfout
+       and Csh2, 0.16 pF, Msw 20 um). s22_hg is mended in the buffer (a 415 ohm rppd shunt on rfout
        and a 120 um tail).
      - Project rows p1db_lg_corners and p1db_lg_over_hg: low gain's input 1 dB point -17.54 dBm at
        worst (ff_cold), at least 7.22 dB above high gain's (ff_cold); stretch row p1db_lg -16.63 dBm

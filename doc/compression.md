@@ -12,17 +12,17 @@ source at vss and rangeb on its gate.
 
 | shunt | path | what it sets |
 |---|---|---|
-| input | in2, Rsh2 (rsil 1 x 1 um, about 9 ohm), Csh3 (0.9 pF), Msw2 (80 um), vss | M3's gate swing: most of the step |
-| output | out2, Rsh (rsil, 2.5 ohm), Csh1 and Csh2 (0.16 pF each), Msw (20 um), vss | the rest of the step |
+| input | in2, Rsh2 (rsil 1 x 1 um, about 9 ohm), Csh3 (1.35 pF), Msw2 (80 um), vss | M3's gate swing: most of the step |
+| output | out2, Rsh (rsil, 2.5 ohm), Csh1 and Csh2 (0.16 pF in all), Msw (20 um), vss | the rest of the step |
 
 The input shunt works against Cc1, stage 1's 0.26 pF coupling capacitor, so in low gain M3's gate
 swings less than in high gain at the same input. The output shunt is set by its capacitor, not by
 the rsil or the switch, because both of those rise by about 50 % from -40 to 125 C. M3 is 44 um
 wide, so it runs with more overdrive at its 2.2 mA than the 66.5 um device did. The input shunt's
-capacitor, 44 ohm at 4 GHz, sets most of its impedance, and Rsh2 with the switch's on-resistance
-only about 19 ohm, so the rsil's and the switch's rise with temperature moves the cut little: the
+capacitor, 29 ohm at 4 GHz, sets more of its impedance than Rsh2 with the switch's on-resistance,
+about 19 ohm, so the rsil's and the switch's rise with temperature moves the cut little: the
 step spans 10.6 to 13.5 dB over the corners and 10.5 to 13.1 dB at the crossings. A shunt set by its
-resistance (28 ohm with 1.8 pF) spread it from 9.8 to 13.2 dB.
+resistance (28 ohm with 2.7 pF) spread it from 9.8 to 13.2 dB.
 
 The input shunt cannot take much more of the step. Through Cc1 it adds capacitance to Ld's tank,
 which pulls stage 1's load resonance down into the band in low gain. That raises ld at 3.1 GHz,

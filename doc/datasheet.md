@@ -45,7 +45,7 @@ that the loop can be opened for a stability test. netlist/jonra_top.spice shows 
 | RANGE | mode | gain at 4 GHz, tt | what changes |
 |---|---|---|---|
 | high, or open | high gain | 18.5 dB | both low-gain shunts are open |
-| low | low gain | 6.6 dB | a shunt on stage 2's input (Rsh2, 9 ohm; 0.9 pF; the switch Msw2) cuts the signal ahead of M3, and a shunt on its output (Rsh; 0.32 pF; the switch Msw) loads out2 |
+| low | low gain | 6.6 dB | a shunt on stage 2's input (Rsh2, 9 ohm; 1.35 pF; the switch Msw2) cuts the signal ahead of M3, and a shunt on its output (Rsh; 0.16 pF; the switch Msw) loads out2 |
 
 RANGE is a static control. A weak long-channel pull-up holds an open pin high, so an unconnected pin
 gives high gain (high-gain S21 with the pin open is 14.38 dB least over the band at ss_hot, the same
@@ -167,8 +167,8 @@ nets that cost most per femtofarad are out2, g5 and in2, about 0.02 dB each at s
 ### Supply current
 
 The specification gives the LNA a budget of about 7 mA, and the second pass aimed at 9 mA at tt. The
-settled supply current is 10.23 mA at tt (12.3 mW): stage 1 draws 4.16 mA, stage 2 about 2.2 mA, the
-buffer about 3.4 mA and the bias 0.29 mA from VDD (sp bench and op probes, extracted and schematic). It is 1.2 mA under the first signed-off macro's 11.4 mA. With stage 2 and the buffer
+settled supply current is 10.23 mA at tt (12.3 mW): stage 1 draws 4.16 mA and the bias 0.29 mA from
+VDD (op probes on the schematic at tt), stage 2 about 2.2 mA, and the buffer the rest, about 3.5 mA. It is 1.2 mA under the first signed-off macro's 11.4 mA. With stage 2 and the buffer
 at 2.2 mA each the core drew 8.85 mA, and high-gain S21 at ss_hot was 13.00 dB on the drawn core, on
 the limit; the buffer's tail went back up to hold 1 dB of margin (14.37 dB now). M1's replica is a cascode of one M1 finger and one M2 finger, so it sees M1's Vds, and ss_cold
 draws 0.886 of tt. The miss against both budgets stays open in the project's pending list, and the

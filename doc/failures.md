@@ -218,7 +218,7 @@ node. The loss stays open in signoff/pending.
 ### High-gain S21 at its limit with 8.9 mA
 
 With stage 2 and the buffer cut to about 2.2 mA each (8.85 mA at tt), high-gain S21 was 13.00 dB at
-ss_hot on the drawn core, on the limit. Lightening the in2 shunt (one 0.9 pF unit, a 40 um switch)
+ss_hot on the drawn core, on the limit. Lightening the in2 shunt (one 1.35 pF unit, a 40 um switch)
 and a larger Cc1 with Ld at 5.6 nH gave 14.0 dB but took K to 0.92 at ff_cold and the step to 9.6 dB
 there; adding 40 % to the buffer's tail with a 16 um Cc1 and Ld at 6.0 nH gave 14.45 dB at 9.95 mA but
 K 0.49 at ff_cold. These two were reruns of the extracted sp run folders with the device widths
@@ -227,10 +227,10 @@ edited, not redrawn cores. The fix was the buffer's tail back to 120 um with an 
 
 ### The step spread over temperature at a crossing
 
-With the in2 shunt set by its resistance (28 ohm rsil and switch against 1.8 pF), the step ran from
+With the in2 shunt set by its resistance (28 ohm rsil and switch against 2.7 pF), the step ran from
 9.8 dB at the crossing of ff, 1.08 V and 125 C to 13.2 dB at ss_cold (`make crossings`): the rsil and
 the switch rise with temperature and weaken the cut, and the binding gain_step row missed at the
 crossing. Lengthening or shortening the rsil, or widening the switch, moved the whole range without
-narrowing it. The fix was a shunt set by its capacitor: one 0.9 pF unit (44 ohm at 4 GHz) behind a
+narrowing it. The fix was a shunt set by its capacitor: one 1.35 pF unit (29 ohm at 4 GHz) behind a
 1 um rsil, with the out2 capacitors at 7.35 um; the step then spans 10.6 to 13.5 dB over the corners
 and 10.5 to 13.1 dB at the crossings.
