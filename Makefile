@@ -45,6 +45,12 @@ layout.write(sys.argv[1])
 endef
 export EXTBLOCK
 
+# the extracted core on the kit's RF MOS card: Magic's fingers in instances of three, rfmode=1
+.PHONY: rf-netlist
+rf-netlist: netlist layout
+	signoff extract signoff/jonra.toml jonra_core
+	$(PYTHON) scripts/rf_netlist.py build/extracted/jonra_core.spice build/rf/jonra_core.spice
+
 # simulation netlists of the leaves, for runs on the schematic
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -195,13 +201,13 @@ model-two-tone:
 
 # every configuration in signoff/, each to the end, failing if any fails
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlist layout
+signoff: netlist layout rf-netlist
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: netlist layout test-measure model-test signoff
+test: netlist layout rf-netlist test-measure model-test signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
