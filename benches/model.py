@@ -1,5 +1,6 @@
 """JONRA model bench"""
 
+import argparse
 import math
 import os
 import re
@@ -13,6 +14,8 @@ FREQUENCY_HZ = 4e9
 SLACK_HZ = 1e6
 MODES = ("hg", "lg")
 MODEL_SOURCES = ("model/jonra_rnm.sv", "model/jonra_rnm_tone.sv")
+# MOS card: the prefix of its parameter files in model/
+CARDS = {"baseband": "jonra_params_", "rf": "jonra_params_rf_"}
 
 # the sp bench's fixture and ports, swept only about 4 GHz; the header holds vdd and the options
 DECK = """\
@@ -193,11 +196,20 @@ def transistor_s21(directory, header, netlist):
     return s21, read_supply(text)
 
 
-def model_s21(directory, corner):
-    """S21 in dB of the model with the committed parameters of the corner, both ranges."""
-    parameters = os.path.join(ROOT, "model", f"jonra_params_{corner}.svh")
+def parameter_file(corner, card="baseband"):
+    """The committed parameter file of a corner and MOS card."""
+    if card not in CARDS:
+        raise BenchError(f"no MOS card '{card}'; one of {', '.join(CARDS)}")
+    parameters = os.path.join(ROOT, "model", f"{CARDS[card]}{corner}.svh")
     if not os.path.isfile(parameters):
-        raise BenchError(f"no parameter file {parameters}; make model-params writes it")
+        raise BenchError(f"no parameter file {parameters} for the {card} card at {corner}; "
+                         "make model-params writes it")
+    return parameters
+
+
+def model_s21(directory, corner, card="baseband"):
+    """S21 in dB of the model with the committed parameters of the corner and card, both ranges."""
+    parameters = parameter_file(corner, card)
     sources = [parameters] + [os.path.join(ROOT, source) for source in MODEL_SOURCES]
     binary = os.path.join(directory, "model_tone.vvp")
     if os.path.exists(binary):
@@ -206,7 +218,11 @@ def model_s21(directory, corner):
     return read_model_log(run(["vvp", "-n", binary], directory, "model_vvp.log"))
 
 
-def main():
+def main(arguments):
+    parser = argparse.ArgumentParser(description="JONRA model against the transistors at 4 GHz")
+    parser.add_argument("--card", choices=sorted(CARDS), default="baseband",
+                        help="MOS card whose parameter files the model takes")
+    options = parser.parse_args(arguments)
     try:
         corner = os.environ.get("SIGNOFF_CORNER")
         directory = os.environ.get("SIGNOFF_DIR")
@@ -214,7 +230,7 @@ def main():
             raise BenchError("SIGNOFF_CORNER and SIGNOFF_DIR must be set")
 
         # the model first: a missing parameter file needs no simulation
-        model = model_s21(directory, corner)
+        model = model_s21(directory, corner, options.card)
         transistors, supply = transistor_s21(directory, os.environ.get("SIGNOFF_HEADER"),
                                              os.environ.get("SIGNOFF_NETLIST"))
         results = figures(transistors, model) + supply
@@ -225,4 +241,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

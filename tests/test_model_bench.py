@@ -31,10 +31,10 @@ def table(path, rows, header=" frequency S_2_1 S_2_1"):
     return path
 
 
-def run_bench(env):
+def run_bench(env, arguments=()):
     clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     clean.update(env)
-    return subprocess.run([sys.executable, str(BENCH)], capture_output=True, text=True,
+    return subprocess.run([sys.executable, str(BENCH), *arguments], capture_output=True, text=True,
                           env=clean, cwd=ROOT, timeout=60)
 
 
@@ -136,6 +136,52 @@ def test_missing_parameter_file(tmp_path):
     run = run_bench({"SIGNOFF_CORNER": "no_such_corner", "SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode != 0
     assert "no parameter file" in run.stderr
+    assert run.stdout == ""
+
+
+# the MOS card's parameter files
+
+@pytest.fixture
+def parameter_files(tmp_path, monkeypatch):
+    (tmp_path / "model").mkdir()
+    for name in ("jonra_params_tt.svh", "jonra_params_rf_tt.svh"):
+        (tmp_path / "model" / name).write_text("")
+    monkeypatch.setattr(model_bench, "ROOT", str(tmp_path))
+    return tmp_path / "model"
+
+
+@pytest.mark.parametrize("card, name", [("baseband", "jonra_params_tt.svh"), ("rf", "jonra_params_rf_tt.svh")])
+def test_card_picks_its_file(parameter_files, card, name):
+    assert model_bench.parameter_file("tt", card) == str(parameter_files / name)
+
+
+def test_baseband_by_default(parameter_files):
+    assert model_bench.parameter_file("tt") == str(parameter_files / "jonra_params_tt.svh")
+
+
+def test_rf_file_missing(parameter_files):
+    # the baseband file of the corner is there, the RF card's is not
+    (parameter_files / "jonra_params_ss_hot.svh").write_text("")
+    with pytest.raises(BenchError, match="no parameter file .*jonra_params_rf_ss_hot.svh for the rf card"):
+        model_bench.parameter_file("ss_hot", "rf")
+
+
+def test_unknown_card(parameter_files):
+    with pytest.raises(BenchError, match="no MOS card 'hf'"):
+        model_bench.parameter_file("tt", "hf")
+
+
+def test_missing_rf_parameter_file_command(tmp_path):
+    run = run_bench({"SIGNOFF_CORNER": "no_such_corner", "SIGNOFF_DIR": str(tmp_path)}, ["--card", "rf"])
+    assert run.returncode != 0
+    assert "jonra_params_rf_no_such_corner.svh for the rf card" in run.stderr
+    assert run.stdout == ""
+
+
+def test_unknown_card_command(tmp_path):
+    run = run_bench({"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path)}, ["--card", "hf"])
+    assert run.returncode != 0
+    assert "invalid choice: 'hf'" in run.stderr
     assert run.stdout == ""
 
 
