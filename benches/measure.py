@@ -194,13 +194,15 @@ def measure_sp(options):
         inside = band(freq, *BAND_HZ, path)
         stable = span(freq, *STABILITY_HZ, path)
         k, delta = rollett(s11[stable], s12[stable], s21[stable], s22[stable])
+        least = int(np.argmin(k))
 
         s21_at[mode] = {target: db(s21[point(freq, target, path)]) for target in STEP_HZ}
         worst[mode] = {
             "s21_min": np.min(db(s21[inside])),
             "s11_max": np.max(db(s11[inside])),
             "s22_max": np.max(db(s22[inside])),
-            "k_min": np.min(k),
+            "k_min": k[least],
+            "k_min_ghz": freq[stable][least] / 1e9,
             "delta_max": np.max(delta),
         }
     return [
@@ -214,7 +216,9 @@ def measure_sp(options):
         ("step_4g8_db", s21_at["hg"][4.8e9] - s21_at["lg"][4.8e9]),
         ("s22_hg_max_db", worst["hg"]["s22_max"]),
         ("k_hg_min", worst["hg"]["k_min"]),
+        ("k_hg_min_ghz", worst["hg"]["k_min_ghz"]),
         ("k_lg_min", worst["lg"]["k_min"]),
+        ("k_lg_min_ghz", worst["lg"]["k_min_ghz"]),
         ("delta_hg_max", worst["hg"]["delta_max"]),
         ("delta_lg_max", worst["lg"]["delta_max"]),
     ]
@@ -381,7 +385,7 @@ def parse(arguments):
     parser = argparse.ArgumentParser(description="JONRA bench measurements")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    commands.add_parser("sp", parents=[common], help="S-parameters, K and delta")
+    commands.add_parser("sp", parents=[common], help="S-parameters, K with its frequency, and delta")
 
     noise = commands.add_parser("noise", parents=[common], help="noise figure over the band, both ranges")
     noise.add_argument("--temp-c", type=float, default=None,

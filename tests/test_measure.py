@@ -243,6 +243,7 @@ def test_sp_worst_at_either_end(tmp_path, hg_rising):
         k, delta = rollett(*(sweep[name][sweep_end] for name in ("S_1_1", "S_1_2", "S_2_1", "S_2_2")))
         assert got[f"s11_{mode}_max_db"] == pytest.approx(db(sweep["S_1_1"][most_end]), abs=1e-4)
         assert got[f"k_{mode}_min"] == pytest.approx(k, rel=1e-5)
+        assert got[f"k_{mode}_min_ghz"] == pytest.approx(SP_FREQ[sweep_end] / 1e9, abs=1e-6)
         assert got[f"delta_{mode}_max"] == pytest.approx(delta, rel=1e-5)
         if mode == "hg":
             assert got["s21_hg_min_db"] == pytest.approx(db(sweep["S_2_1"][least_end]), abs=1e-4)
@@ -251,6 +252,43 @@ def test_sp_worst_at_either_end(tmp_path, hg_rising):
         step = db(sweeps["hg"]["S_2_1"][index]) - db(sweeps["lg"]["S_2_1"][index])
         assert got[name] == pytest.approx(step, abs=1e-4)
     assert got["s21_lg_4g_db"] == pytest.approx(db(sweeps["lg"]["S_2_1"][at_4g]), abs=1e-4)
+
+
+# K dips where the reverse gain peaks: S12 = 0.01 plus a Gaussian bump of the given height at each
+# frequency, over constant S11, S21 and S22
+def k_dip_sweep(dips, freq=SP_FREQ):
+    s12 = 0.01 + sum(height * np.exp(-((freq - centre) / 0.3e9) ** 2) for centre, height in dips)
+    ones = np.ones(freq.size)
+    return {"S_1_1": 0.3 * np.exp(0.5j) * ones, "S_2_1": 6.0 * np.exp(-1j * freq / 3e9),
+            "S_1_2": s12 * np.exp(1j * freq / 5e9), "S_2_2": 0.3 * np.exp(-0.7j) * ones}
+
+
+def write_k_dips(directory, mode, dips):
+    sweep = k_dip_sweep(dips)
+    write_wrdata(directory / f"sp_{mode}.dat", "frequency", SP_FREQ, list(sweep.items()))
+    return rollett(*(sweep[name] for name in ("S_1_1", "S_1_2", "S_2_1", "S_2_2")))[0]
+
+
+def test_sp_k_dip_frequency(tmp_path):
+    k_hg = write_k_dips(tmp_path, "hg", [(6.5e9, 0.04)])
+    k_lg = write_k_dips(tmp_path, "lg", [(0.8e9, 0.02)])
+    got = figures(tmp_path, "sp")
+    print(got)
+    assert got["k_hg_min_ghz"] == pytest.approx(6.5, abs=1e-6)
+    assert got["k_lg_min_ghz"] == pytest.approx(0.8, abs=1e-6)
+    assert got["k_hg_min"] == pytest.approx(k_hg[np.isclose(SP_FREQ, 6.5e9)][0], rel=1e-5)
+    assert got["k_lg_min"] == pytest.approx(k_lg[np.isclose(SP_FREQ, 0.8e9)][0], rel=1e-5)
+
+
+# two dips of unequal depth: the frequency is the deeper one's, whichever comes first
+@pytest.mark.parametrize("heights", [(0.04, 0.02), (0.02, 0.04)], ids=["low dip deeper", "high dip deeper"])
+def test_sp_k_deeper_of_two_dips(tmp_path, heights):
+    for mode, (low, high) in (("hg", heights), ("lg", heights[::-1])):
+        write_k_dips(tmp_path, mode, [(0.8e9, low), (6.7e9, high)])
+    got = figures(tmp_path, "sp")
+    print(heights, got)
+    for mode, (low, high) in (("hg", heights), ("lg", heights[::-1])):
+        assert got[f"k_{mode}_min_ghz"] == pytest.approx(0.8 if low > high else 6.7, abs=1e-6)
 
 
 def band_grid(step_ghz, first, last):
