@@ -134,11 +134,12 @@ p1db-nodes: netlist layout
 switch-loss: netlist
 	scripts/switch_loss.sh
 
-# the kit's RF MOS mode (rfmode=1) on M1, M2, M3 and M5 against the baseband model, on the
-# schematic at ss_hot: the error of every extracted run, which Magic cannot give rfmode
-.PHONY: rfmode
-rfmode: netlist
-	scripts/rfmode.sh
+# the extracted core under five netlistings of the kit's MOS cards (baseband or RF card; one instance
+# a finger, groups of three fingers, one instance a device) at each corner: the sign-off's sp and
+# noise runs rerun per netlisting, tables in build/netlistings/table.md
+.PHONY: netlistings
+netlistings: netlist layout
+	scripts/netlistings.sh
 
 # the drawn core's wiring loss: the extracted sp run at ss_hot against the same run with its
 # wiring capacitors deleted, and each RF net's share
