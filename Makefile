@@ -147,10 +147,13 @@ netlistings: netlist layout
 wiring-loss: netlist layout
 	scripts/wiring_loss.sh
 
-# the model's parameters from sp, noise and p1db at each corner, outside CI (design review C2)
+# the model's parameters from sp, noise and p1db at each corner, outside CI (design review C2), on
+# each MOS card: jonra_params_CORNER.svh from signoff/jonra.toml, jonra_params_rf_CORNER.svh from
+# signoff/jonra_rf.toml
 .PHONY: model-params
-model-params: netlist layout
+model-params: netlist layout rf-netlist
 	$(PYTHON) scripts/model_params.py
+	$(PYTHON) scripts/model_params.py --card rf
 
 test-measure:
 	@mkdir -p build
