@@ -18,8 +18,10 @@ rload rfout 0 50
 set num_threads=1
 
 * high gain, 300 ns from the operating point: the non-quasi-static channel makes a supply ramp's
-* microsecond of bias settling too slow to run
-tran 20p 300n
+* microsecond of bias settling too slow to run. Steps of 20 ps at most; the 5 ps print step makes
+* the first step short: with a 20 ps one, low gain at ss_hot, ss_cold and ff_cold stops at 0.2 ps
+* with 'timestep too small'
+tran 5p 300n 0 20p
 let psupply = -v(vdd_src)*i(vdd)
 let isupply = -i(vdd)
 meas tran power_hg_w avg psupply from=280n to=300n
@@ -34,7 +36,7 @@ print power_hg_mw idle_hg_uv idd_drift_pct
 * low gain: RANGE held low from the operating point
 alterparam rng=0
 reset
-tran 20p 300n
+tran 5p 300n 0 20p
 let isupply = -i(vdd)
 meas tran idle_lg_v rms v(rfout) from=280n to=300n
 meas tran idd_lg_last avg isupply from=280n to=300n
