@@ -5,7 +5,8 @@ The plan was reviewed once before any circuit existed, by hand estimates from th
 and the cases below were found. A second set of cases came from a later reading of the plan. The
 first cut was then built and simulated, which turned up the cases found by simulation, and a second
 round read the first cut before the core was drawn (D1 to D7). A third round read the signed-off
-macro (E1 to E15). Each row names the test or run that
+macro (E1 to E15), and a fourth round the second pass and the netlistings of the kit's MOS cards (F1
+to F14). Each row names the test or run that
 answers the case and what that run showed. Figures are from the sign-off run on the extracted core,
 `signoff run signoff/jonra.toml` at the four locked corners, unless a row says otherwise. The rows
 of the first four sections give the figures of the revision that answered them, before the core was
@@ -321,11 +322,12 @@ that work, and no row here claims them.
    * - E6
      - The kit's RF MOS mode was in no run; Magic does not pass rfmode to extracted devices.
      - medium
-     - One schematic run at ss_hot with rfmode=1 on M1, M2, M3 and M5 against rfmode=0, stated in the
-       datasheet.
-     - `make rfmode`: least high-gain S21 17.78 to 12.22 dB, noise figure 3.38 to 7.14 dB, S11
-       -9.48 to -9.44 dB; M1's gate resistance 0.24 ohm at rfmode=0 and 40.7 ohm at rfmode=1, which
-       the datasheet reads as the RF mode's own bound, not as a drawn figure.
+     - A first schematic run at ss_hot with rfmode=1 on M1, M2, M3 and M5 bounded the baseband
+       card's error. It is replaced by the RF card's own sign-off configuration on the extracted
+       core (see F1 and F9).
+     - signoff/jonra_rf.toml on the extracted core in three-finger instances with rfmode=1 on every
+       MOS, and `make netlistings` (five netlistings at four corners), recorded in the datasheet's
+       *Device models*.
    * - E7
      - .ci/run stopped at its install where python3 is Debian's own (externally-managed-environment).
      - high
@@ -381,3 +383,112 @@ that work, and no row here claims them.
        gate, shorting sh3 to in2. Each patched layout was checked with `signoff extract` first.
      - faults of signoff/jonra.toml (function_tt and model_s21_lg fail as planned) and of
        signoff/jonra_core.toml (LVS fails as planned).
+
+Cases from the review of the second pass and the MOS cards
+-----------------------------------------------------------
+
+The fourth round reran the second pass's extracted sp runs with the netlist's MOS lines changed
+(the RF card, and Magic's fingers regrouped), net by net without their wiring, and read the low-gain
+band as group delay (F1 to F6); a reviewer then worked the planned cases in ngspice (F7 onward). This
+revision builds the RF card's sign-off configuration and the netlisting record. The circuit is
+unchanged, so the cases whose fix is a circuit change (F2 to F8, F11, F13, F14, and F1's mend) are
+named here with no fix yet, and no row here claims them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and what it showed
+   * - F1
+     - The design holds only on the baseband card as Magic's fingers netlist it: on the RF card one
+       instance a finger, K_HG 0.794 at ff_cold near 6.7 GHz and S11_LG -6.51 dB.
+     - high
+     - A second sign-off configuration on the RF card, signoff/jonra_rf.toml, in CI. The circuit's
+       mend (a match set by Ls, Lg and M1's own gate capacitance, out-of-band loss for the K dips)
+       is not made in this revision.
+     - signoff/jonra_rf.toml: s11_hg -6.36 dB (ff_cold), s11_lg -5.21 dB (ss_cold) and k_hg 0.594
+       (ff_cold, 0.8 GHz) missed, open in signoff/pending; every other locked row met.
+   * - F2
+     - Low gain is narrow-band, so RANGE moves the group delay by up to 98 ps at a channel centre.
+     - high
+     - None in this revision: the low-gain cut is redesigned with the delay rows.
+     - None yet; open as step_band_edges for its step.
+   * - F3
+     - The 4 GHz step sits 0.64 dB inside its 10 dB limit at ff_cold.
+     - medium
+     - None in this revision: centred with the low-gain redesign.
+     - Row gain_step: 10.64 dB at ff_cold on the baseband card, 10.24 dB on the RF card.
+   * - F4
+     - The wiring loss lies on a few nodes, out2 and the in2 switch's node first.
+     - medium
+     - None in this revision: the new low-gain cut removes the in2 switch node.
+     - `make wiring-loss` prints the per-net table; open as wiring_loss.
+   * - F5
+     - s22_hg has 0.14 dB of margin; the idle rows' 70.5 uV is a DC drop, not a signal; the NF
+       margin is 1.57 dB.
+     - medium
+     - None in this revision. The datasheet states the idle rows' DC cause.
+     - Rows s22_hg (-10.14 dB at tt, baseband card; -12.97 dB on the RF card), idle_hg and idle_lg
+       (70.5 uV on both cards), nf_hg (3.43 dB baseband, 3.89 dB RF, at ss_hot).
+   * - F6
+     - The current stays at 10.23 mA at tt against the aim of 9 mA.
+     - medium
+     - None in this revision.
+     - Row supply_current_tt; open as current_budget.
+   * - F7
+     - A cut at ld alone is neither flat nor matched.
+     - medium
+     - None in this revision: belongs to the low-gain redesign.
+     - None yet.
+   * - F8
+     - A switched resistor against Ld's fixed loss spreads the step over the corners.
+     - medium
+     - None in this revision: belongs to the low-gain redesign.
+     - None yet.
+   * - F9
+     - One instance a finger is the RF card's most lenient netlisting: grouped in threes, K_HG
+       0.594 and S11_LG -5.21 dB; one instance a device, K_HG 0.575.
+     - high
+     - The RF configuration signs off the three-finger regrouping (`make rf-netlist`:
+       scripts/rf_netlist.py groups fingers of one gate, drain and source pair, bulk and size in
+       threes, a remainder joining the last group, with rfmode=1); the other netlistings are
+       recorded. Two planted slips of the writer are caught: ng left out by s21_hg on the RF card,
+       and widths left per finger by the writer's tests.
+     - signoff/jonra_rf.toml as F1; `make netlistings`, worst of four corners: K_HG 1.288
+       (baseband per finger), 0.794 (RF per finger), 0.845 (baseband in threes), 0.594 (RF in
+       threes), 0.575 (RF one instance a device), in the datasheet's *Device models*;
+       tests/test_rf_netlist.py.
+   * - F10
+     - The RF card's non-quasi-static channel slows transients about fourfold.
+     - medium
+     - The RF configuration's op bench starts from the operating point and runs 300 ns a range
+       (benches/op_rf.spice); the other decks are short enough as they are.
+     - `signoff run signoff/jonra_rf.toml` took 214 s on 8 cores, its longest deck p1db at about
+       190 s; CI's wall time is printed by .ci/run.
+   * - F11
+     - Moving the whole step off stage 2 departs from the specification's rsil shunt on out2.
+     - low
+     - None in this revision: the out2 rsil shunt stays.
+     - None yet.
+   * - F12
+     - Small facts: ld sits 66 to 71 mV below vdd; the PMOS RF card keeps its fringe with rgo
+       22 ohm and rshg 20; only the netlist's capacitor lines are Magic's under the RF card.
+     - low
+     - Stated in the datasheet's *Device models*; ld's drop is counted when a shunt to vdd is added.
+     - The datasheet's *Device models*.
+   * - F13
+     - No selectivity below the band: 2.4 GHz gets 1.5 dB more gain than the band's least at tt.
+     - medium
+     - None in this revision: belongs to the stabilisation, which cuts gain below the band.
+     - None yet.
+   * - F14
+     - Each K dip has its own mechanism: output reflection with gain at 0.8 GHz, the reverse path
+       through Rfb and Cfb near 6.7 GHz.
+     - high
+     - None in this revision. The sp bench now prints the frequency of each range's least K.
+     - sp bench k_hg_min_ghz: 0.8 GHz at ff_cold and 6.35 to 6.55 GHz at tt and ss_cold on the RF
+       card.

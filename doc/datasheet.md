@@ -18,7 +18,8 @@ bench and no logic fault. The RANGE inverter is two transistors inside the core.
 | SPICE netlists | build/netlist/ (simulation), build/lvs/ (LVS); netlist/jonra_core.spice and jonra_top.spice above them | `make netlist` from the schematics |
 | layout of the core | build/gds/jonra_core.gds | `make layout`, from the Magic script layout/jonra_core.tcl |
 | extracted netlist, capacitance only | build/extracted/jonra_core.spice | `signoff extract signoff/jonra.toml jonra_core` |
-| real-number model | model/jonra_rnm.sv with one parameter file a corner | parameters by `make model-params` |
+| extracted netlist on the RF MOS card, fingers in threes | build/rf/jonra_core.spice | `make rf-netlist` |
+| real-number model | model/jonra_rnm.sv with one parameter file a corner for each MOS card | parameters by `make model-params` |
 | datasheet, curves | doc/ | curves by `make plots` |
 
 ## Pins
@@ -77,54 +78,66 @@ circuit, as the specification sets them.
 ## Performance
 
 Every row of the specification and of the project, with its worst figure over the four corners and
-its source. Source "extracted" means the transistor benches on the extracted core (capacitance only),
-and "model" the real-number model against them. Unless the run column says otherwise, the figure
-comes from the sign-off run of this revision, `signoff run signoff/jonra.toml`, through the bench
-named. The mismatch row is 30 fixed-seed samples at ss_hot. The last column gives the same row on the
-bare schematic (`signoff sim signoff/jonra.toml BENCH --corner X --schematic` at each corner, the
-leaf schematics with no wire load), so that you can read the cost of the drawn core's wiring. The
+its source, on both of the kit's MOS cards. Source "extracted" means the transistor benches on the
+extracted core (capacitance only), and "model" the real-number model against them. The baseband
+column comes from the sign-off run of this revision, `signoff run signoff/jonra.toml`, on Magic's
+extracted netlist as it is (the baseband card, one instance a finger); the RF column from
+`signoff run signoff/jonra_rf.toml`, on the same netlist with its fingers in three-finger instances
+on the RF card (*Device models* below). Each runs the bench named. The mismatch row is 30
+fixed-seed samples at ss_hot. The last column gives the same row on the bare schematic
+(`signoff sim signoff/jonra.toml BENCH --corner X --schematic` at each corner, the leaf schematics
+with no wire load, baseband card), so that you can read the cost of the drawn core's wiring. The
 chain is centred on the extracted core, so the bare schematic runs high on gain, and at ff_cold its
-K falls to 1.05: the schematic alone is not the product.
+K falls to 1.05: the schematic alone is not the product. The project's own rows run in the
+baseband configuration only.
 
-| row | limit | worst | corner | source, run | bare schematic |
+| row | limit | baseband card, worst | RF card, worst | source, run | bare schematic |
 |---|---|---|---|---|---|
-| s21_hg: high-gain S21, least over the band | at least 13 dB | 14.37 dB | ss_hot | extracted, sp | 17.78 dB |
-| nf_hg: high-gain noise figure, most over the band | at most 5 dB | 3.43 dB | ss_hot | extracted, noise | 3.38 dB |
-| s11_hg: high-gain S11, most over the band | at most -7 dB | -8.30 dB | ff_cold | extracted, sp | -8.33 dB |
-| s11_lg: low-gain S11, most over the band | at most -7 dB | -10.38 dB | ss_cold | extracted, sp | -7.56 dB |
-| gain_step: step at 4 GHz, untrimmed | 10 to 14 dB | 10.64 to 13.51 dB | ff_cold, ss_cold | extracted, sp | 10.96 to 13.18 dB |
-| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.88 dB | ss_hot | extracted, sp | |
-| power_hg: supply power, high gain, settled | at most 16 mW (tt) | 12.28 mW | tt | extracted, op | |
-| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.288, 3.41 | ff_cold | extracted, sp | 1.053, 3.96 |
-| delta_hg, delta_lg: abs(delta), 0.1 to 20 GHz | below 1 | 0.787 | ff_cold | extracted, sp | |
-| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB (tt) | 18.45 dB | tt | extracted, tran | |
-| function: the same at every corner | at least 13 dB | 15.94 dB | ss_hot | extracted, tran | |
-| loop_pm_hg, loop_pm_lg: stage-2 loop phase margin | at least 45 deg | 88.9, 84.7 deg | tt, ff_cold | extracted, loop | |
-| idle_hg, idle_lg: RFOUT RMS with no input, settled | at most 100 uV | 70.5 uV | ff_cold | extracted, op | |
-| model_s21_hg: model against transistors, 4 GHz | at most 1 dB | 0.064 dB | ss_cold | model, model | |
-| model_s21_lg: the same in low gain | at most 1 dB | 0.010 dB | ss_hot | model, model | |
-| p1db_lg (stretch, tt): low-gain input 1 dB point | at least -20 dBm | -16.63 dBm | tt | extracted, p1db | |
-| s22_hg (stretch, tt): high-gain S22, most over the band | at most -10 dB | -10.14 dB | tt | extracted, sp | -14.76 dB |
-| range_settle (stretch): output within 0.5 dB after a RANGE edge | at most 993.6 ns | 1.75 ns | ss_hot | extracted, settle | |
-| supply_current (project): at the sp operating point | 7 to 13 mA | 9.07 to 11.29 mA | ss_cold, ff_cold | extracted, sp | 9.07 to 11.29 mA |
-| supply_current_tt (project) | at most 10.53 mA (tt) | 10.23 mA | tt | extracted, sp | 10.23 mA |
-| p1db_lg_corners (project): low-gain input 1 dB point | at least -20 dBm | -17.54 dBm | ff_cold | extracted, p1db | |
-| p1db_lg_over_hg (project): low gain's 1 dB point less high gain's | at least 6 dB | 7.22 dB | ff_cold | extracted, p1db | |
-| range_open (project): high-gain S21, RANGE pin open | at least 13 dB | 14.38 dB | ss_hot | extracted, range_open | |
-| s21_hg_ff_low_hot (project): S21 at ff, 1.08 V, 125 C | at least 13 dB | 14.55 dB | ff_cold at 1.08 V, 125 C | extracted, sp | |
-| gain_step_ss_hot_wcs (project): step at ss, 125 C, res wcs | 10 to 14 dB | 13.08 dB | ss_cold at 125 C | extracted, sp | |
-| gate_conductance (project): conductance into rfin, least, 0.1 to 20 GHz | above 0 | 0.340 mS | ff_cold | extracted, stage (`signoff run signoff/jonra_core.toml`) | |
+| s21_hg: high-gain S21, least over the band | at least 13 dB | 14.37 dB ss_hot | 17.12 dB ss_hot | extracted, sp | 17.78 dB |
+| nf_hg: high-gain noise figure, most over the band | at most 5 dB | 3.43 dB ss_hot | 3.89 dB ss_hot | extracted, noise | 3.38 dB |
+| s11_hg: high-gain S11, most over the band | at most -7 dB | -8.30 dB ff_cold | -6.36 dB ff_cold, missed | extracted, sp | -8.33 dB |
+| s11_lg: low-gain S11, most over the band | at most -7 dB | -10.38 dB ss_cold | -5.21 dB ss_cold, missed | extracted, sp | -7.56 dB |
+| gain_step: step at 4 GHz, untrimmed | 10 to 14 dB | 10.64 to 13.51 dB ff_cold, ss_cold | 10.24 to 12.76 dB ff_cold, ss_cold | extracted, sp | 10.96 to 13.18 dB |
+| s21_hg_mismatch: S21 at 4 GHz, 30 samples | at least 12 dB | 15.88 dB ss_hot | 17.76 dB ss_hot | extracted, sp | |
+| power_hg: supply power, high gain, settled | at most 16 mW (tt) | 12.28 mW tt | 12.28 mW tt | extracted, op | |
+| k_hg, k_lg: Rollett K, 0.1 to 20 GHz | above 1 | 1.288, 3.41 ff_cold | 0.594 at 0.8 GHz, missed; 2.81 ff_cold | extracted, sp | 1.053, 3.96 |
+| delta_hg, delta_lg: abs(delta), 0.1 to 20 GHz | below 1 | 0.787 ff_cold | 0.882, 0.756 ff_cold | extracted, sp | |
+| function_tt: transient gain, -40 dBm at 4 GHz | at least 13 dB (tt) | 18.45 dB tt | 20.78 dB tt | extracted, tran | |
+| function: the same at every corner | at least 13 dB | 15.94 dB ss_hot | 17.94 dB ss_hot | extracted, tran | |
+| loop_pm_hg, loop_pm_lg: stage-2 loop phase margin | at least 45 deg | 88.9, 84.7 deg tt, ff_cold | 63.6, 84.2 deg ff_cold | extracted, loop | |
+| idle_hg, idle_lg: RFOUT RMS with no input, settled | at most 100 uV | 70.5 uV ff_cold | 70.5 uV ff_cold | extracted, op | |
+| model_s21_hg: model against transistors, 4 GHz | at most 1 dB | 0.064 dB ss_cold | 0.102 dB ss_cold | model, model | |
+| model_s21_lg: the same in low gain | at most 1 dB | 0.010 dB ss_hot | 0.006 dB ss_hot | model, model | |
+| p1db_lg (stretch, tt): low-gain input 1 dB point | at least -20 dBm | -16.63 dBm tt | -19.11 dBm tt | extracted, p1db | |
+| s22_hg (stretch, tt): high-gain S22, most over the band | at most -10 dB | -10.14 dB tt | -12.97 dB tt | extracted, sp | -14.76 dB |
+| range_settle (stretch): output within 0.5 dB after a RANGE edge | at most 993.6 ns | 1.75 ns ss_hot | 1.5 ns ss_cold | extracted, settle | |
+| supply_current (project): at the sp operating point | 7 to 13 mA | 9.07 to 11.29 mA ss_cold, ff_cold | | extracted, sp | 9.07 to 11.29 mA |
+| supply_current_tt (project) | at most 10.53 mA (tt) | 10.23 mA tt | | extracted, sp | 10.23 mA |
+| p1db_lg_corners (project): low-gain input 1 dB point | at least -20 dBm | -17.54 dBm ff_cold | | extracted, p1db | |
+| p1db_lg_over_hg (project): low gain's 1 dB point less high gain's | at least 6 dB | 7.22 dB ff_cold | | extracted, p1db | |
+| range_open (project): high-gain S21, RANGE pin open | at least 13 dB | 14.38 dB ss_hot | | extracted, range_open | |
+| s21_hg_ff_low_hot (project): S21 at ff, 1.08 V, 125 C | at least 13 dB | 14.55 dB, ff_cold at 1.08 V, 125 C | | extracted, sp | |
+| gain_step_ss_hot_wcs (project): step at ss, 125 C, res wcs | 10 to 14 dB | 13.08 dB, ss_cold at 125 C | | extracted, sp | |
+| gate_conductance (project): conductance into rfin, least, 0.1 to 20 GHz | above 0 | 0.340 mS ff_cold | | extracted, stage (`signoff run signoff/jonra_core.toml`) | |
 | area (project): the core's area | at most 84,600 um2 | 80,614 um2 | | layout, `signoff run signoff/jonra_core.toml` | |
+
+On the RF card the core misses three locked rows: s11_hg (-6.36 dB at ff_cold, -6.92 dB at tt,
+-6.91 dB at ss_cold), s11_lg (-5.21 to -6.27 dB at every corner) and k_hg (0.594 at ff_cold near
+0.8 GHz, 0.898 at tt and 0.873 at ss_cold near 6.5 GHz). They are open in the project's pending
+list. *Device models* gives their cause. Every other locked row holds on both cards. The RF card's
+p1db_lg is -20.10 dBm at ff_cold, outside the project row p1db_lg_corners, which the RF
+configuration does not run (the model's parameter runs, `make model-params`).
 
 The noise figure comes from ngspice's `.noise` analysis, with the 50 ohm source taken at 290 K
 whatever the corner's temperature. M1's gate resistance is in no extracted netlist: the baseband
 transistor model carries none and capacitance-only extraction adds none. M1's 42 fingers of 10 um are
 contacted at both ends in the layout, which puts the distributed poly resistance near 0.5 ohm and
-costs an estimated 0.1 dB of noise figure or less on top of the figures above. The kit's RF
-transistor mode says much more; see *The kit's RF transistor mode* below.
+costs an estimated 0.1 dB of noise figure or less on top of the figures above. The kit's RF card
+carries its own gate resistance; see *Device models* below.
 
 The idle rows read the RMS of RFOUT over the last 20 ns of a 1 us run from a supply ramp, with no
-input. The supply current has settled by then (it moves 0.002 % or less between the last two 20 ns
+input, on the baseband card, and over the last 20 ns of 300 ns from the operating point on the RF
+card. The supply current has settled by then (it moves 0.002 % or less between the last two 20 ns
 windows at every corner), and what remains at RFOUT is DC, not oscillation: the 415 ohm output shunt
 ties RFOUT to the core's VSS, which sits about 1 mV above the bench's ground through the VSS lead,
 and the 50 ohm load divides that to 54 to 71 uV over the corners (82 uV at the ff, -40 C, res bcs
@@ -134,9 +147,10 @@ The gain step is untrimmed: the figures above are the drawn core's, and no trim 
 it.
 
 The core's area is 80,614 um2 (363 x 222 um), the sign-off's area figure for jonra_core. The core
-passes the kit's full DRC deck with no error and matches its schematic in LVS. Both sign-off
-configurations, signoff/jonra.toml and signoff/jonra_core.toml, end SIGNOFF PASS; every stretch row
-is met.
+passes the kit's full DRC deck with no error and matches its schematic in LVS. The sign-off
+configurations signoff/jonra.toml and signoff/jonra_core.toml end SIGNOFF PASS, and
+signoff/jonra_rf.toml ends SIGNOFF OPEN with the three rows above missed; every stretch row is met
+on both cards.
 
 ### Wiring loss
 
@@ -177,29 +191,74 @@ project row supply_current_tt holds the current at 10.53 mA.
 The power and idle rows are read over the last 20 ns of a 1 us run from a supply ramp. M1's bias
 starts through the 10 kohm gate resistor and the 4.5 pF input DC block.
 
-### The kit's RF transistor mode
+### Device models
 
-The kit's MOS model has an RF mode, rfmode=1, which adds gate resistance, a non-quasi-static channel
-and a substrate network. Magic does not pass rfmode to extracted devices, so every extracted run
-above uses the baseband model (rfmode=0). `make rfmode` runs the sp and noise benches on the
-schematic at ss_hot with rfmode=1 on M1, M2, M3 and M5 against rfmode=0:
+The kit's sg13_lv MOS devices have two model cards: the baseband card (rfmode=0, the default) and
+the RF card (rfmode=1), which adds gate resistance, a non-quasi-static channel and a substrate
+network. Their DC is the same. The same drawn fingers can also be netlisted one instance a finger, as
+Magic extracts them, or grouped into multi-finger instances, and the cards treat the two
+differently, so JONRA is signed off on two netlistings:
 
-| figure, schematic, ss_hot | rfmode=0 | rfmode=1 | difference |
+| configuration | card | netlisting | made by |
 |---|---|---|---|
-| high-gain S21, least over the band | 17.78 dB | 12.22 dB | -5.56 dB |
-| high-gain S21 at 4 GHz | 18.51 dB | 14.31 dB | -4.20 dB |
-| high-gain S11, most | -9.48 dB | -9.44 dB | +0.04 dB |
-| low-gain S11, most | -7.60 dB | -8.04 dB | -0.45 dB |
-| high-gain S22, most | -16.76 dB | -18.44 dB | -1.67 dB |
-| gain step at 4 GHz | 12.80 dB | 13.94 dB | +1.14 dB |
-| high-gain noise figure, most | 3.38 dB | 7.14 dB | +3.76 dB |
+| signoff/jonra.toml | baseband | one instance a finger, Magic's extracted netlist as it is | `signoff extract signoff/jonra.toml jonra_core` |
+| signoff/jonra_rf.toml | RF, rfmode=1 on every MOS | Magic's fingers in instances of three | `make rf-netlist` (build/rf/jonra_core.spice) |
 
-M1's gate resistance, read from the model at ss and 125 C, is 0.24 ohm at rfmode=0 and 40.7 ohm at
-rfmode=1. The RF mode's gate resistance is a per-device term that does not fall with M1's 42
-fingers, while the drawn gate, contacted at both ends of every finger, has a distributed poly
-resistance near 0.5 ohm. The RF mode's figures are therefore a pessimistic bound for this layout,
-not a prediction, and the baseband model's figures carry an error that this run bounds but does not
-give. A designer who needs the figure between them must measure it.
+`make rf-netlist` rewrites Magic's netlist with scripts/rf_netlist.py. Fingers that share their gate,
+their pair of drain and source nets, their bulk, w and l become instances of three fingers, and a
+remainder joins the last group, so a device of one or two fingers stays one instance. Each
+instance's w is its fingers' total, ng their count, and ad, as, pd and ps their sums. Capacitors,
+resistors and nets stay Magic's. Three fingers is the smallest group that the RF card models
+without its small-ng shortening of the gate, and it spreads the card's per-instance gate
+resistance over the device as a gate strapped at many points does.
+
+Only the wiring capacitors (the C lines) of both netlists are Magic's: each card computes the
+devices' own capacitance. The cards differ in the following ways:
+
+- The baseband card divides its outer gate fringe (cfrw, 2e-16) by ng, so each one-finger instance
+  carries about 2 fF of gate-drain and of gate-source fringe, about 80 fF on M1's 42 fingers. The
+  NMOS RF card keeps about 1e-18/ng where pre_layout=0, because it expects the extraction to supply
+  the fringe; Magic extracts about 11 fF between vg1 and lm_d.
+- The RF card lengthens the gate's charge length of one- and two-finger instances (dlq, 40 nm more
+  where ng is below 3). M1's gate capacitance at 4 GHz and tt is 504 fF on the baseband card one
+  instance a finger, 416 fF on the RF card one instance a finger, 340 fF on the baseband card as one
+  instance, and 284 fF on the RF card as one instance.
+- The RF card adds a gate resistance of about 40 ohm (rgo) once per instance, plus rshg at 3 ohm a
+  square. M1 as one 42-finger instance gets 40.7 ohm, and as 42 one-finger instances about 1.4 ohm
+  in all. The PMOS RF card keeps its fringe ((1e-16 + 1e-18)/ng), with rgo 22 ohm and rshg 20.
+- The RF card's non-quasi-static channel makes transients about 4 times slower. The RF
+  configuration's op bench (benches/op_rf.spice) therefore starts from the operating point, stirs
+  the supply with a 10 mV, 1 ns step, and reads power and idle output over the last 20 ns of 300 ns
+  a range, where the baseband op bench runs 1 us from a supply ramp.
+
+`make netlistings` runs the sign-off's sp and noise benches once on the extracted core at each
+corner and reruns each run folder under five netlistings (scripts/netlistings.sh). Worst of tt,
+ss_hot, ss_cold and ff_cold, extracted core, at revision fa2a159, whose circuit, layout and benches
+are this revision's:
+
+| netlisting | S21_HG least | NF_HG most | S11_HG most | S11_LG most | K_HG least | S22_HG most |
+|---|---|---|---|---|---|---|
+| baseband, one instance a finger (signoff/jonra.toml) | 14.37 dB ss_hot | 3.43 dB ss_hot | -8.30 dB ff_cold | -10.38 dB ss_cold | 1.288 at 6.1 GHz, ff_cold | -9.28 dB ss_cold |
+| RF, one instance a finger | 16.46 dB ss_hot | 3.63 dB ss_hot | -6.99 dB ff_cold | -6.51 dB ss_hot | 0.794 at 6.7 GHz, ff_cold | -10.68 dB ss_cold |
+| baseband, groups of three | 17.13 dB ss_hot | 3.34 dB ss_hot | -6.84 dB ff_cold | -6.69 dB ss_cold | 0.845 at 0.8 GHz, ff_cold | -10.57 dB ss_cold |
+| RF, groups of three (signoff/jonra_rf.toml) | 17.12 dB ss_hot | 3.89 dB ss_hot | -6.36 dB ff_cold | -5.21 dB ss_cold | 0.594 at 0.8 GHz, ff_cold | -12.15 dB ff_cold |
+| RF, one instance a device | 13.83 dB ss_hot | 6.24 dB ss_hot | -8.82 dB ss_hot | -6.36 dB ss_hot | 0.575 at 0.8 GHz, ff_cold | -12.99 dB ff_cold |
+
+Low-gain K stays at 2.8 or more on every netlisting. The per-corner table is in build/netlistings/
+after the run. You should read it as follows:
+
+- The core as drawn is centred on the baseband card's fringe. Once M1's fringe is gone, on either
+  card in groups of fingers or on the RF card finger by finger, high-gain K falls below 1 and both
+  ranges' S11 rise above -7 dB. The RF configuration misses s11_hg, s11_lg and k_hg (see
+  *Performance* and the pending list); every other locked row holds on it.
+- K dips in two places. Near 6.1 to 6.7 GHz it dips in high gain on every netlisting, where the
+  reverse path through Rfb and Cfb meets gain above the band. Near 0.8 GHz at ff_cold it dips once
+  M1's fringe is gone, where the chain still has about 17 dB of gain and the output reflects almost
+  all power.
+- One instance a device is the RF card's harshest netlisting for noise: 40 ohm of rgo on M1's gate
+  gives 6.24 dB of noise figure at ss_hot. A 42-finger gate contacted at both ends of every finger
+  has a distributed poly resistance near 0.5 ohm, so this figure overstates the drawn gate's
+  resistance. The three-finger netlisting puts 14 instances' rgo in parallel on M1, about 2.9 ohm.
 
 ### Corner crossings
 
@@ -222,6 +281,19 @@ from the p1db bench's stepped tone).
 | ss_hot | 16.02 / 2.99 dB | 2.80 / 6.93 dB | -25.2 / -15.5 dBm |
 | ss_cold | 18.95 / 5.44 dB | 1.53 / 4.33 dB | -27.4 / -17.4 dBm |
 | ff_cold | 19.94 / 9.30 dB | 1.50 / 3.27 dB | -24.8 / -17.5 dBm |
+
+On the RF card (model/jonra_params_rf_CORNER.svh, from the same benches in signoff/jonra_rf.toml):
+
+| corner | S21, high / low gain | noise figure, high / low gain | input 1 dB point, high / low gain |
+|---|---|---|---|
+| tt | 20.86 / 9.39 dB | 2.24 / 4.49 dB | -27.2 / -19.1 dBm |
+| ss_hot | 18.01 / 5.61 dB | 3.10 / 6.49 dB | -27.1 / -17.7 dBm |
+| ss_cold | 21.15 / 8.39 dB | 1.73 / 3.98 dB | -29.5 / -20.0 dBm |
+| ff_cold | 22.49 / 12.25 dB | 1.70 / 3.16 dB | -27.0 / -20.1 dBm |
+
+The RF card gives 2 to 3 dB more gain in both ranges: its grouped fingers carry less gate fringe and
+Miller capacitance than the baseband card's one-finger instances. Low gain's 1 dB point falls with
+its higher gain, to -20.1 dBm at ff_cold.
 
 Low gain compresses 7.2 to 10.0 dB later than high gain: the shunt on in2 cuts most of the step
 ahead of stage 2's input transistor, so M3 sees less swing in low gain than in high gain at the same
@@ -251,8 +323,11 @@ Compile the corner's parameter file first, then the model and your bench:
 
     iverilog -g2012 -o sim model/jonra_params_tt.svh model/jonra_rnm.sv my_bench.sv
 
-The parameter files, model/jonra_params_{tt,ss_hot,ss_cold,ff_cold}.svh, are generated by
-`make model-params` and committed. The model's defaults come from their defines, so a missing file or
+The parameter files, model/jonra_params_{tt,ss_hot,ss_cold,ff_cold}.svh for the baseband MOS card
+and model/jonra_params_rf_{tt,ss_hot,ss_cold,ff_cold}.svh for the RF card, are generated by
+`make model-params` and committed. Take the file of the card that your transistor-level runs use.
+The model bench of each sign-off configuration compares the model, with its own card's file, with
+the transistors on that card. The model's defaults come from their defines, so a missing file or
 define stops the compile. CI never refits them: the model bench compares the committed model with the
 transistors at each corner, so a slip in the circuit moves only the transistor side. The planted
 fault switch_width, which leaves the in2 shunt's switch Msw2 at its former 20 um in the schematic
@@ -341,9 +416,10 @@ load M4 (70 mV at ss_hot) and M1 (103 mV at ss_cold).
 
 ## Open items
 
-The project's pending list, printed by CI, holds what is not met: the supply current against the
-budget of about 7 mA and the second pass's aim of 9 mA (current_budget), the wiring loss against its
-1.0 dB budget (wiring_loss), the gain step at the band's edges against the aim of 10 to 14 dB
-(step_band_edges), and a script of the project's own for the LU.b and wide-line spacing rules (the
-sign-off's DRC runs the kit's full deck, which holds them). The power-down mode, the LEF view and
-the model's pin behaviour with the power-down mode are later work.
+The project's pending list, printed by CI, holds what is not met: the RF card's input match in
+both ranges and its high-gain stability (s11_hg, s11_lg and k_hg of signoff/jonra_rf.toml), the
+supply current against the budget of about 7 mA and the second pass's aim of 9 mA (current_budget),
+the wiring loss against its 1.0 dB budget (wiring_loss), the gain step at the band's edges against
+the aim of 10 to 14 dB (step_band_edges), and a script of the project's own for the LU.b and
+wide-line spacing rules (the sign-off's DRC runs the kit's full deck, which holds them). The
+power-down mode, the LEF view and the model's pin behaviour with the power-down mode are later work.

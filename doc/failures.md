@@ -234,3 +234,33 @@ crossing. Lengthening or shortening the rsil, or widening the switch, moved the 
 narrowing it. The fix was a shunt set by its capacitor: one 1.35 pF unit (29 ohm at 4 GHz) behind a
 1 um rsil, with the out2 capacitors at 7.35 um; the step then spans 10.6 to 13.5 dB over the corners
 and 10.5 to 13.1 dB at the crossings.
+
+## The kit's RF MOS card in the sign-off
+
+These failures were seen while the extracted core was signed off a second time, on the kit's RF MOS
+card with Magic's fingers grouped in threes (signoff/jonra_rf.toml).
+
+### The match and the stability rest on the baseband card's gate fringe
+
+On the RF card the core misses three locked rows: high-gain S11 -6.36 dB at ff_cold, low-gain S11
+-5.21 dB at ss_cold, and high-gain K 0.594 at ff_cold near 0.8 GHz (0.87 to 0.90 near 6.5 GHz at tt
+and ss_cold). The baseband card gives each of Magic's one-finger instances about 2 fF of gate-drain
+and of gate-source fringe, about 80 fF on M1, and the input match and the 6 GHz stability margin
+were centred on it. The RF card leaves that fringe to the extraction, and grouped fingers carry less
+gate capacitance on either card (`make netlistings`). The circuit is not mended in this revision;
+the three rows are open in the pending list.
+
+### The RF card's op run stopped on its first step
+
+The RF configuration's op bench, which starts from the operating point, stopped with "timestep too
+small" at 0.2 ps in low gain at ss_hot, ss_cold and ff_cold. The 20 ps step that the baseband deck
+starts with was too coarse for the RF card's non-quasi-static nodes right after the operating point.
+The fix is a 5 ps first step with the largest step held at 20 ps (`tran 5p 300n 0 20p`).
+
+### A width slip of the RF netlist writer fails no row
+
+Widths left at one finger's on grouped instances make the RF netlist no extraction of the schematic,
+so the sign-off refuses every run on it and no row receives a value. The sign-off's fault check does
+not count a row with no value as a catch. The writer's tests catch that slip (five of thirteen fail),
+and the planted fault that the RF configuration catches on a row is ng left out, which keeps the
+sizes but simulates each group as one wide finger: high-gain S21 falls to 0.24 dB at ss_cold.
