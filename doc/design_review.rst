@@ -468,7 +468,7 @@ named here with no fix yet, and no row here claims them.
      - The RF configuration's op bench starts from the operating point and runs 300 ns a range
        (benches/op_rf.spice); the other decks are short enough as they are.
      - `signoff run signoff/jonra_rf.toml` took 214 s on 8 cores, its longest deck p1db at about
-       190 s; CI's wall time is printed by .ci/run.
+       190 s; the whole of .ci/run took 551 s on a clean clone with all three configurations.
    * - F11
      - Moving the whole step off stage 2 departs from the specification's rsil shunt on out2.
      - low
@@ -478,7 +478,8 @@ named here with no fix yet, and no row here claims them.
      - Small facts: ld sits 66 to 71 mV below vdd; the PMOS RF card keeps its fringe with rgo
        22 ohm and rshg 20; only the netlist's capacitor lines are Magic's under the RF card.
      - low
-     - Stated in the datasheet's *Device models*; ld's drop is counted when a shunt to vdd is added.
+     - The RF card's facts are stated in the datasheet's *Device models*; ld's drop (1.13 V at tt
+       in the datasheet's *Blocks*) is counted when a shunt to vdd is added.
      - The datasheet's *Device models*.
    * - F13
      - No selectivity below the band: 2.4 GHz gets 1.5 dB more gain than the band's least at tt.

@@ -121,7 +121,8 @@ def instance(fingers, rfmode=True):
 
 
 def regroup(text, source="input", size=GROUP, rfmode=True):
-    """The netlist with its MOS fingers grouped in threes on the RF card; other lines unchanged.
+    """The netlist with its MOS fingers in groups of size (0: one a device), on the RF card unless
+    rfmode is false; other lines unchanged.
     Returns the text and the counts of fingers and instances."""
     lines = logical_lines(text)
     devices = {}
@@ -166,7 +167,8 @@ def regroup(text, source="input", size=GROUP, rfmode=True):
 
 def main(arguments):
     parser = argparse.ArgumentParser(
-        description="Regroup Magic's one-finger MOS instances into three-finger instances on the RF card")
+        description="Regroup Magic's one-finger MOS instances into multi-finger instances, by default "
+                    "three-finger instances on the RF card")
     parser.add_argument("input", help="Magic's extracted netlist")
     parser.add_argument("output", help="the RF-card netlist to write")
     parser.add_argument("--group", type=int, default=GROUP,

@@ -248,11 +248,13 @@ Low-gain K stays at 2.8 or more on every netlisting. The per-corner table is in 
 after the run. You should read it as follows:
 
 - The core as drawn is centred on the baseband card's fringe. Once M1's fringe is gone, on either
-  card in groups of fingers or on the RF card finger by finger, high-gain K falls below 1 and both
-  ranges' S11 rise above -7 dB. The RF configuration misses s11_hg, s11_lg and k_hg (see
+  card in groups of fingers or on the RF card finger by finger, high-gain K falls below 1 and
+  low-gain S11 rises above -7 dB; high-gain S11 does too on every such netlisting but one instance a
+  device, which gives -8.82 dB. The RF configuration misses s11_hg, s11_lg and k_hg (see
   *Performance* and the pending list); every other locked row holds on it.
-- K dips in two places. Near 6.1 to 6.7 GHz it dips in high gain on every netlisting, where the
-  reverse path through Rfb and Cfb meets gain above the band. Near 0.8 GHz at ff_cold it dips once
+- K dips in two places. Near 5.3 to 6.7 GHz lies high gain's least K at most corners of the four
+  netlistings of one-finger and three-finger instances, where the reverse path through Rfb and Cfb
+  meets gain above the band. Near 0.8 GHz at ff_cold it dips once
   M1's fringe is gone, where the chain still has about 17 dB of gain and the output reflects almost
   all power.
 - One instance a device is the RF card's harshest netlisting for noise: 40 ohm of rgo on M1's gate
