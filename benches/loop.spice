@@ -5,7 +5,7 @@
 .include fixture.spice
 
 * core with its loop opened at its pins: loopx on fb, loopy on in2
-xdut vdd vss iref range core_rfin ls lm_d lm_s ld loopy loopx rfout jonra_core
+xdut vdd vss vssrf iref range core_rfin ls lm_d lm_s ld loopy loopx rfout jonra_core
 
 * off-core inductors, as jonra_top places them
 xind rfin core_rfin ls vssrf lm_d lm_s ld vdd jonra_inductors

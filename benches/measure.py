@@ -13,6 +13,8 @@ BAND_HZ = (3.1e9, 4.8e9)
 BAND_STEP_HZ = 0.1e9
 STEP_HZ = (3.1e9, 4e9, 4.8e9)
 STABILITY_HZ = (0.1e9, 20e9)
+BLOCKER_HZ = (("0g7", 0.70e9, 0.96e9), ("1g7", 1.71e9, 2.17e9), ("2g4", 2.40e9, 2.4835e9),
+              ("5g1", 5.15e9, 5.85e9))
 LOOP_START_MAX_HZ = 10e3
 SAMPLES_PER_PERIOD = 128
 MAX_STEP_PERIODS = 1 / 20
@@ -84,6 +86,18 @@ def band(freq, low, high, path):
         fail(f"{path}: {low / 1e9:g} to {high / 1e9:g} GHz is not sampled at both ends")
     if np.max(np.diff(points)) > BAND_STEP_HZ * (1 + 1e-6):
         fail(f"{path}: {low / 1e9:g} to {high / 1e9:g} GHz is sampled coarser than 10 points per GHz")
+    return inside
+
+
+# Blocker band edges fall between the sweep's points, so a band needs no sample at its edges, but
+# at least one inside and no gap over 100 MHz from edge to edge, or its most gain goes unseen.
+def blocker(freq, low, high, path):
+    name = f"{low / 1e9:g} to {high / 1e9:g} GHz blocker band"
+    inside = (freq >= low - SLACK_HZ) & (freq <= high + SLACK_HZ)
+    if not np.any(inside):
+        fail(f"{path}: no sample in the {name}")
+    if np.max(np.diff(np.concatenate([[low], freq[inside], [high]]))) > BAND_STEP_HZ * (1 + 1e-6):
+        fail(f"{path}: the {name} is sampled coarser than 10 points per GHz")
     return inside
 
 
@@ -186,6 +200,7 @@ def phase_margin_deg(freq, gain, path):
 def measure_sp(options):
     s21_at = {}
     worst = {}
+    blocker_max = {}
     for mode in ("hg", "lg"):
         table = read_table(options.dir, f"sp_{mode}.dat")
         path = table["path"]
@@ -195,6 +210,8 @@ def measure_sp(options):
         stable = span(freq, *STABILITY_HZ, path)
         k, delta = rollett(s11[stable], s12[stable], s21[stable], s22[stable])
         least = int(np.argmin(k))
+        reverse = db(s12[stable])
+        most = int(np.argmax(reverse))
 
         s21_at[mode] = {target: db(s21[point(freq, target, path)]) for target in STEP_HZ}
         worst[mode] = {
@@ -204,7 +221,12 @@ def measure_sp(options):
             "k_min": k[least],
             "k_min_ghz": freq[stable][least] / 1e9,
             "delta_max": np.max(delta),
+            "s12_max": reverse[most],
+            "s12_max_ghz": freq[stable][most] / 1e9,
         }
+        if mode == "hg":
+            blocker_max = {tag: np.max(db(s21[blocker(freq, low, high, path)]))
+                           for tag, low, high in BLOCKER_HZ}
     return [
         ("s21_hg_min_db", worst["hg"]["s21_min"]),
         ("s21_hg_4g_db", s21_at["hg"][4e9]),
@@ -221,6 +243,12 @@ def measure_sp(options):
         ("k_lg_min_ghz", worst["lg"]["k_min_ghz"]),
         ("delta_hg_max", worst["hg"]["delta_max"]),
         ("delta_lg_max", worst["lg"]["delta_max"]),
+        # positive: the blocker band gets less gain than the band's least
+        *((f"reject_{tag}_db", worst["hg"]["s21_min"] - blocker_max[tag]) for tag, _, _ in BLOCKER_HZ),
+        ("s12_hg_max_db", worst["hg"]["s12_max"]),
+        ("s12_hg_max_ghz", worst["hg"]["s12_max_ghz"]),
+        ("s12_lg_max_db", worst["lg"]["s12_max"]),
+        ("s12_lg_max_ghz", worst["lg"]["s12_max_ghz"]),
     ]
 
 

@@ -5,7 +5,7 @@
 .include fixture.spice
 
 * core with stage 2's feedback joined to its input beside the core, as jonra_top joins them
-xdut vdd vss iref range core_rfin ls lm_d lm_s ld in2 in2 rfout jonra_core
+xdut vdd vss vssrf iref range core_rfin ls lm_d lm_s ld in2 in2 rfout jonra_core
 
 * off-core inductors, as jonra_top places them; Lg's outer end is left open
 xind lg_open core_rfin ls vssrf lm_d lm_s ld vdd jonra_inductors

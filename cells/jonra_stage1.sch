@@ -15,6 +15,7 @@ C {iopin.sym} -300 -170 0 0 {name=p7 sim_pinnumber=7 lab=lm_d}
 C {iopin.sym} -300 -140 0 0 {name=p8 sim_pinnumber=8 lab=lm_s}
 C {iopin.sym} -300 -110 0 0 {name=p9 sim_pinnumber=9 lab=ld}
 C {opin.sym} -300 -80 0 0 {name=p10 sim_pinnumber=10 lab=out1}
+C {iopin.sym} -300 -50 0 0 {name=p11 sim_pinnumber=11 lab=vssrf}
 C {sg13g2_pr/cap_cmim.sym} 0 100 2 0 {name=Cin1
 model=cap_cmim
 w=27.5u
@@ -102,27 +103,29 @@ m=1
 spiceprefix=X}
 N 0 -230 0 -250 {lab=vcas}
 C {lab_pin.sym} 0 -250 0 1 {name=l21 sig_type=std_logic lab=vcas}
-N 0 -170 0 -150 {lab=vss}
-C {lab_pin.sym} 0 -150 0 1 {name=l22 sig_type=std_logic lab=vss}
+N 0 -170 0 -150 {lab=vssrf}
+C {lab_pin.sym} 0 -150 0 1 {name=l22 sig_type=std_logic lab=vssrf}
 T {cascode gate decoupling, 1.35 pF: 29 ohm at
-4 GHz, pole near 21 MHz with vcas's 5.7 kohm
-(bottom plate on vss)} -60 -130 0 0 0.3 0.3 {layer=8}
+4 GHz, pole near 21 MHz with vcas's 5.7 kohm.
+Bottom plate on VSSRF, M1's own ground: on vss the
+output current's return through the vss lead drove
+M2's gate, K under 1 near 6.5 GHz on the RF card} -60 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 700 100 2 0 {name=Cc1
 model=cap_cmim
-w=13.2u
-l=13.2u
+w=11.5u
+l=11.5u
 m=1
 spiceprefix=X}
 N 700 130 700 150 {lab=out1}
 C {lab_pin.sym} 700 150 0 1 {name=l25 sig_type=std_logic lab=out1}
 N 700 70 700 50 {lab=ld}
 C {lab_pin.sym} 700 50 0 1 {name=l26 sig_type=std_logic lab=ld}
-T {0.26 pF: high-passes supply ripple
-below the band (K near 0.9 GHz at ff_cold);
-tuned out by Ld} 640 170 0 0 0.3 0.3 {layer=8}
+T {0.2 pF: with stage 2's input resistance a
+high-pass below the band (2.4 GHz no longer
+gains more than the band); tuned out by Ld} 640 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 1050 -200 2 0 {name=Rfb
 w=0.5u
-l=3u
+l=3.25u
 model=rppd
 body=vss
 spiceprefix=X
@@ -132,8 +135,9 @@ N 1050 -170 1050 -150 {lab=fb1}
 C {lab_pin.sym} 1050 -150 0 1 {name=l61 sig_type=std_logic lab=fb1}
 N 1050 -230 1050 -250 {lab=ld}
 C {lab_pin.sym} 1050 -250 0 1 {name=l62 sig_type=std_logic lab=ld}
-T {R-C feedback, 1.7 kohm: real part for
-the match, S11 under -8 dB at ff_cold} 990 -130 0 0 0.3 0.3 {layer=8}
+T {R-C feedback, 1.8 kohm: real part for
+the match at 3.1 GHz; shorter swings the
+low-gain match, longer loses the lower edge} 990 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1050 100 2 0 {name=Cfb
 model=cap_cmim
 w=30u
@@ -146,3 +150,17 @@ N 1050 70 1050 50 {lab=fb1}
 C {lab_pin.sym} 1050 50 0 1 {name=l64 sig_type=std_logic lab=fb1}
 T {feedback DC block, 1.35 pF: 30 ohm
 at 4 GHz, small beside Rfb} 990 170 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 350 400 0 0 {name=Cex
+model=cap_cmim
+w=8u
+l=8u
+m=1
+spiceprefix=X}
+N 350 430 350 450 {lab=ls}
+C {lab_pin.sym} 350 450 0 1 {name=l71 sig_type=std_logic lab=ls}
+N 350 370 350 350 {lab=vg1}
+C {lab_pin.sym} 350 350 0 1 {name=l72 sig_type=std_logic lab=vg1}
+T {beside M1's Cgs, 0.1 pF: sets the input
+resonance with Lg and Ls, so the match no longer
+rests on the gate fringe that the MOS cards model
+differently; bottom plate on ls} 290 470 0 0 0.3 0.3 {layer=8}

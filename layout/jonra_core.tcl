@@ -3,18 +3,25 @@
 # One cell, drawn with the kit's device generators: `make layout` runs this script in Magic and
 # writes build/gds/jonra_core.gds. Floorplan, bottom up, on a grid of 33 um slots (columns c0 to
 # c10, rows D3 D2 D1 L M U), each slot one 30 um cap_cmim unit:
-#   D3 D2 D1   the decap bank; the vss units (xcdec) on top, the damped units (xcdmp) below
+#   D3 D2 D1   the decap bank, all 34 units damped (xcdmp): top plates on vdd, bottom plates on dmp,
+#              which meets vss only through the damping resistor; the bank's last unit is L c10
 #   L          the bias capacitors, the damping resistor, and the bias NMOS row
 #   M          the input and output capacitors, and the bias PMOS row
 #   U          the RF capacitors, each under the devices it serves
 #   RF line    the devices in signal order: rfin enters at the left edge, rfout leaves at the right,
-#              the inductor and feedback pins sit on the top edge above their devices
+#              the inductor and feedback pins sit on the top edge above their devices; Cex at the
+#              left end, beside M1's source and gate
 # Each RF net is a direct wire: Metal4 in the lane between row U and the RF line or inside the line,
-# Metal5 up to a pin. vss and vdd run as Metal3 buses along each row of devices and drop to the
-# decap in column c8. The bias nets alone share bars, between the two bias rows.
+# Metal5 up to a pin. vss and vdd run as Metal3 buses along each row of devices and meet two straps
+# in column c8: vdd's lands on the bank's top plates, vss's stops short of the bank (its bottom
+# plates are dmp), and every vss part reaches it by a bus, the damping resistor by a Metal5 link.
+# vssrf, Ls's own ground, is Ccas's bottom plate alone, on one Metal5 wire to its pin beside ls,
+# with no substrate tie, so that extraction keeps it apart from vss. The bias nets alone share
+# bars, between the two bias rows.
 
 # Sizes: one line a device, as in the schematic: name, kind, w, l, fingers or units, nets.
-# MOS nets d g s; the bulk is the row's tap. cap_cmim nets top bottom. Resistor nets a b.
+# MOS nets d g s; the bulk is the row's tap. cap_cmim nets top bottom. Resistor nets a b, a on the
+# left as drawn. XCex is drawn for any square from 8 to 14 um: its size is its line alone.
 set devices {
     XMN0C  nmos  50     1     5   {iref iref na}
     XMN0   nmos  50     1     5   {na na vss}
@@ -27,7 +34,7 @@ set devices {
     XMP1   pmos  440    0.5   22  {nr1 pm vdd}
     XMR1   nmos  10     0.13  1   {nr2 nr1 vss}
     XMR2   nmos  10     0.13  1   {nr1 vcas nr2}
-    XR1    rppd  0.5    19.5  1   {nr1 vg1}
+    XR1    rppd  0.5    19.5  1   {vg1 nr1}
     XC1    cap   20     20    1   {nr1 vss}
     XMP2   pmos  200    0.5   10  {vb3 pm vdd}
     XMR6   nmos  2.37   0.2   1   {vb3 vb3 vss}
@@ -40,9 +47,10 @@ set devices {
     XCin   cap   27.5   27.5  4   {vg1 rfin}
     XM1    nmos  420    0.13  42  {lm_d vg1 ls}
     XM2    nmos  180    0.13  18  {ld vcas lm_s}
-    XCcas  cap   30     30    1   {vcas vss}
-    XCc1   cap   13.2   13.2  1   {in2 ld}
-    XRfb   rppd  0.5    3     1   {fb1 ld}
+    XCex   cap   8      8     1   {vg1 ls}
+    XCcas  cap   30     30    1   {vcas vssrf}
+    XCc1   cap   11.5   11.5  1   {in2 ld}
+    XRfb   rppd  0.5    3.25  1   {fb1 ld}
     XCfb   cap   30     30    1   {vg1 fb1}
     XM3    nmos  44     0.13  4   {out2 in2 vss}
     XM4    pmos  90     0.2   9   {out2 vb2 vdd}
@@ -63,8 +71,7 @@ set devices {
     XM6    nmos  120    0.2   8   {s5 vb3 vss}
     XRout  rppd  1      1.3   1   {rfout vss}
     XCout  cap   27.5   27.5  4   {s5 rfout}
-    xcdec  cap   30     30    10  {vdd vss}
-    xcdmp  cap   30     30    24  {vdd dmp}
+    xcdmp  cap   30     30    34  {vdd dmp}
     xrdmp  rsil  10     5     1   {dmp vss}
 }
 
@@ -73,11 +80,15 @@ set devices {
 set unit_fingers {XMP1 2 XMP2 2 XMP0 2}
 
 # Rows of devices, left to right: name, gap before it (um), and where drain and source leave the
-# device: ds = drain left, source right; sd = the other way; dd = both on the left
+# device: ds = drain left, source right; sd = the other way; dd = both on the left, the source
+# nearer the device
+# RF line: the first gap is Cex's slot; the gap after M1's group keeps M2's over Ccas and has room
+# for vssrf's wire; R1 sits over Cfb, whose top plate is its vg1 end; the gaps before Cc1 and Rsh2
+# keep stage 2 and the buffer at the x that the fixed risers of vb2, vg3 and vb3 are drawn for
 set rf_line {
-    dummy1/XM1 0 ds  XM1 4.6 dd  dummy2/XM1 1.0 ds  XMR1 1.0 ds  dummy3/XM1 1.0 ds
-    XR1 5 ds  dummy1/XM2 4 ds  XMR2 1.0 ds  dummy2/XM2 1.0 ds  XM2 1.0 sd  XRfb 2.5 ds
-    XCc1 50 ds  XRsh2 2 ds  XMsw2 2 ds  XM3 2 sd  XM4 2 ds  XRf 2 ds  XRsh 2 ds  XCsh1 2 ds
+    dummy1/XM1 15.5 ds  XM1 4.6 dd  dummy2/XM1 1.0 ds  XMR1 1.0 ds  dummy3/XM1 1.0 ds
+    dummy1/XM2 14.84 ds  XMR2 1.0 ds  dummy2/XM2 1.0 ds  XM2 1.0 sd  XRfb 2.5 ds  XR1 3.26 ds
+    XCc1 26 ds  XRsh2 2.85 ds  XMsw2 2 ds  XM3 2 sd  XM4 2 ds  XRf 2 ds  XRsh 2 ds  XCsh1 2 ds
     XCsh2 1 ds  XMsw 2 ds  XRg5 3 ds  XM5 2 ds  XM6 2 ds  XMi2 12 ds  XMi1 3 ds  XMpu 3 ds
     XRout 20 ds
 }
@@ -298,7 +309,7 @@ proc row {entries x y_strip buses} {
                     switch $exits {
                         ds {set xd [expr {$first - 0.9}]; set xs [expr {$last + 0.9}]}
                         sd {set xd [expr {$last + 0.9}]; set xs [expr {$first - 0.9}]}
-                        dd {set xd [expr {$first - 0.9}]; set xs [expr {$first - 2.7}]}
+                        dd {set xd [expr {$first - 2.7}]; set xs [expr {$first - 0.9}]}
                     }
                     rect m2 [expr {min($xd - 0.2, $first - 0.1)}] [expr {$yc + $pbot}] [expr {max($xd + 0.2, $last + 0.1)}] [expr {$yc + $ptop}]
                     rect m2 [expr {min($xs - 0.2, $first - 0.1)}] [expr {$yc - $ptop}] [expr {max($xs + 0.2, $last + 0.1)}] [expr {$yc - $pbot}]
@@ -536,25 +547,18 @@ proc plate {inst r c which side {offset 0} {reach 2.0}} {
 
 # ================= floorplan =================
 
-# ---- decap bank: rows D1 (xcdec, vss, but for c10) and D2, D3 (xcdmp, damped), one damped unit in L c10 ----
-set k_dec 1
-set k_dmp 1
+# ---- decap bank: rows D1 to D3 and L c10, one damped bank (xcdmp) ----
+set k 1
 foreach r {D1 D2 D3} {
     for {set c 0} {$c < 11} {incr c} {
-        if {$r eq "D1" && $c < 10} {
-            caps xcdec [colx $c] [rowc $r] 1 1 0 $k_dec xcdec_$k_dec
-            set slot($r,$c) xcdec_$k_dec
-            incr k_dec
-        } else {
-            caps xcdmp [colx $c] [rowc $r] 1 1 0 $k_dmp xcdmp_$k_dmp
-            set slot($r,$c) xcdmp_$k_dmp
-            incr k_dmp
-        }
+        caps xcdmp [colx $c] [rowc $r] 1 1 0 $k xcdmp_$k
+        set slot($r,$c) xcdmp_$k
+        incr k
     }
 }
-caps xcdmp [colx 10] [rowc L] 1 1 0 $k_dmp xcdmp_$k_dmp
-set slot(L,10) xcdmp_$k_dmp
-# join the bank: top plates (vdd) to every neighbour, bottom plates of one net
+caps xcdmp [colx 10] [rowc L] 1 1 0 $k xcdmp_$k
+set slot(L,10) xcdmp_$k
+# join the bank: top plates (vdd) and bottom plates (dmp) each to every neighbour
 set order {L D1 D2 D3}
 foreach key [array names slot] {
     lassign [split $key ,] r c
@@ -564,18 +568,17 @@ foreach key [array names slot] {
     set below "[lindex $order [expr {[lsearch $order $r] + 1}]],$c"
     foreach {nb horiz} [list $right 1 $below 0] {
         if {![info exists slot($nb)]} continue
-        set same [expr {[string range $slot($nb) 0 4] eq [string range $slot($key) 0 4]}]
         if {$horiz} {
             rect m6 [expr {$x + 14}] [expr {$y - 5}] [expr {$x + 19}] [expr {$y + 5}]
-            if {$same} {rect m5 [expr {$x + 14}] [expr {$y - 10}] [expr {$x + 19}] [expr {$y - 6}]}
+            rect m5 [expr {$x + 14}] [expr {$y - 10}] [expr {$x + 19}] [expr {$y - 6}]
         } else {
             rect m6 [expr {$x - 5}] [expr {$y - 19}] [expr {$x + 5}] [expr {$y - 14}]
-            if {$same} {rect m5 [expr {$x + 6}] [expr {$y - 19}] [expr {$x + 10}] [expr {$y - 14}]}
+            rect m5 [expr {$x + 6}] [expr {$y - 19}] [expr {$x + 10}] [expr {$y - 14}]
         }
     }
 }
-# the damping resistor in slot L c9: its left end down to the vss unit below, its right end to the
-# damped unit in L c10, which joins the damped bank through D1 c10
+# the damping resistor in slot L c9: its right end to the bank's unit in L c10; its left end goes
+# to the vss strap (below, with the buses)
 set xr [colx 9]
 set yr [rowc L]
 place cell_xrdmp xrdmp $xr $yr 90
@@ -584,7 +587,6 @@ foreach xe [list [expr {$xr - $t}] [expr {$xr + $t}]] {
     rect m2 [expr {$xe - 0.5}] [expr {$yr - 5.4}] [expr {$xe + 0.5}] [expr {$yr + 5.4}]
     up $xe $yr 2 5 0.8
 }
-rect m5 [expr {$xr - $t - 0.6}] [expr {[rowc D1] + 14}] [expr {$xr - $t + 0.6}] [expr {$yr + 1.0}]
 rect m5 [expr {$xr + $t - 0.6}] [expr {$yr - 1.0}] [expr {[colx 10] - 14}] [expr {$yr + 1.0}]
 
 # ---- bias capacitors in row L, c0 to c3: C4 (vdd over vb2), C6, C1, C5 (over vss) ----
@@ -592,11 +594,17 @@ caps XC4 [colx 0] [rowc L] 1 1
 caps XC6 [colx 1] [rowc L] 1 1
 caps XC1 [colx 2] [rowc L] 1 1
 caps XC5 [colx 3] [rowc L] 1 1
-# C4's top plate to the vdd bank below; the others' bottom plates to the vss units below
+# C4's top plate to the bank's top plates below. The others' bottom plates go to the bias NMOS
+# row's vss bus, drawn on west under C1 and C5: C6's from its east side (the bus would pass under
+# its plate), C1's and C5's from their south sides, just over the bus
 rect m6 [expr {[colx 0] - 5}] [expr {[rowc L] - 19}] [expr {[colx 0] + 5}] [expr {[rowc L] - 14}]
-foreach c {1 2 3} name {XC6 XC1 XC5} {
+set y_nvss 105.0
+lassign [plate XC6 0 0 bottom e [expr {$y_nvss - [rowc L]}] 0.8] x_nvss y
+cut via3 $x_nvss $y
+foreach name {XC1 XC5} {
     set w [lindex $capgeom($name) 0]
-    rect m5 [expr {[colx $c] + 6}] [expr {[rowc D1] + 14}] [expr {[colx $c] + 10}] [expr {[rowc L] - $w / 2.0}]
+    lassign [plate $name 0 0 bottom s 6 [expr {[rowc L] - $w / 2.0 - 0.6 - 0.6 - $y_nvss}]] x y
+    cut via3 $x $y
 }
 
 # ---- RF capacitors ----
@@ -616,7 +624,7 @@ set y_top [expr {$rf_strip + 17.6}]
 set x_rf_end [row $rf_line 4.0 $rf_strip $rf_buses]
 ties $rf_buses
 # bias rows: NMOS with its vss bus under it, PMOS and the bias resistors with vdd and vss over it
-set n_buses {vss 105.0}
+set n_buses [list vss $y_nvss]
 set x_n_end [row $bias_n 135.0 108.5 $n_buses]
 ties $n_buses
 set p_buses {vdd 162.3 vss 164.6}
@@ -624,7 +632,7 @@ set x_p_end [row $bias_p 70.0 137.0 $p_buses]
 ties $p_buses
 
 # M1's substrate ring: the row's strip below, and sides and top round M1 with its replica and dummies
-set ring_a 2.6
+set ring_a [expr {[tx dummy1/XM1.d] - 1.8}]
 set ring_z [expr {[tx dummy3/XM1.s] + 1.5}]
 foreach {x0 y0 x1 y1} [list $ring_a $rf_strip [expr {$ring_a + 0.7}] [expr {$rf_strip + 13.7}] \
         [expr {$ring_z - 0.7}] $rf_strip $ring_z [expr {$rf_strip + 13.7}] \
@@ -633,19 +641,25 @@ foreach {x0 y0 x1 y1} [list $ring_a $rf_strip [expr {$ring_a + 0.7}] [expr {$rf_
     rect m1 $x0 $y0 $x1 $y1
     rect psc [expr {$x0 + 0.15}] [expr {$y0 + 0.15}] [expr {$x1 - 0.15}] [expr {$y1 - 0.15}]
 }
+# Cex in its slot left of the ring, its centre fixed: a 14 um unit still clears the left edge, the
+# ring and the lane, and an 8 um one still meets M1's source wire
+caps XCex 9.0 [expr {$rf_strip + 7.0}] 1 1
 
-# ---- supply buses and the straps to the decap (column c8) ----
+# ---- supply buses and their straps (column c8) ----
 set x_vss 280.0
 set x_vdd 284.5
 dict with rf_buses {
     wire m3 1.6 2.0 $vss [expr {$x_rf_end + 1.0}] $vss
     wire m3 1.6 2.0 $vdd [expr {$x_rf_end + 1.0}] $vdd
 }
-wire m3 1.6 133.0 105.0 [expr {$x_n_end + 1.0}] 105.0
+wire m3 1.6 $x_nvss $y_nvss [expr {$x_n_end + 1.0}] $y_nvss
 wire m3 1.6 68.0 162.3 [expr {$x_vdd + 1.0}] 162.3
 wire m3 1.2 68.0 164.6 [expr {$x_vss + 1.0}] 164.6
-wire m5 4.0 $x_vss 97.0 $x_vss $y_top
+# the vss strap starts above the bank, clear of its bottom plates; the vdd strap lands on its top plates
+wire m5 4.0 $x_vss 103.0 $x_vss $y_top
 wire m6 4.0 $x_vdd 97.0 $x_vdd $y_top
+# the damping resistor's vss end west on Metal5 to the vss strap, under the vdd strap
+rect m5 $x_vss [expr {$yr - 1.0}] [expr {$xr - $t + 0.6}] [expr {$yr + 1.0}]
 # each strap meets a bus through a stack at a point of the strap clear of every terminal's drop
 proc free_x {lo hi y} {
     global T
@@ -659,7 +673,7 @@ proc free_x {lo hi y} {
     }
     error "no room on the strap from $lo to $hi at $y"
 }
-foreach y [list [dict get $rf_buses vss] 105.0 164.6] {
+foreach y [list [dict get $rf_buses vss] $y_nvss 164.6] {
     up [free_x [expr {$x_vss - 1.5}] [expr {$x_vss + 1.5}] $y] $y 3 5 1.0
 }
 foreach y [list [dict get $rf_buses vdd] 162.3] {
@@ -753,17 +767,21 @@ proc pin {net x y0 y1 {w 0.6}} {
     port make
 }
 
-# vg1: M1's gate, R1, and the top plates of Cin and Cfb, on A
+# vg1: M1's gate and the top plates of Cex, Cin and Cfb, on A, wider from Cex to M1's gate; R1
+# straight down onto Cfb's top plate under it
 m4to XM1.g $A
-m4to XR1.b $A
+lassign [plate XCex 0 0 top s 0 0] x y
+wire m4 0.8 $x $y $x $A [tx XM1.g] $A
 lassign [plate XCfb 0 0 top n -12 0] xf yf
 wire m4 0.4 [tx XM1.g] $A $xf $A $xf $yf
 lassign [plate XCin 0 1 top n -8 0] x y
 wire m4 0.4 $x $y $x $A
+lassign [plate XCfb 0 0 top n [expr {[tx XR1.a] - [colx 3]}] 0] x y
+m4to XR1.a $y
 
-# nr1: MR1's gate, R1, MR2's drain on D, and down to its bar between Cin and Ccas
-foreach t {XMR1.g XR1.a XMR2.d} {m3at $t $D}
-wire m3 0.4 [tx XMR1.g] $D [tx XMR2.d] $D
+# nr1: MR1's gate, MR2's drain and R1 on D, and down to its bar between Cin and Ccas
+foreach t {XMR1.g XMR2.d XR1.b} {m3at $t $D}
+wire m3 0.4 [tx XMR1.g] $D [tx XR1.b] $D
 set x_nr1 [expr {([colx 1] + 14.35 + [colx 2] - 15.6) / 2.0}]
 wire m3 0.4 $x_nr1 $D $x_nr1 $bar(nr1)
 cut via3 $x_nr1 $bar(nr1)
@@ -783,10 +801,15 @@ wire m4 0.4 $x $y $x $B
 set yi [expr {[rowc U] - 15.6 - 2.3}]
 lassign [plate XCcas 0 0 top s -8 [expr {$yi - 1.0 - $bar(vcas)}]] x y
 reach vcas $x
-# Ccas's bottom plate down to the vss bus over the bias PMOS row
-set yv [dict get $p_buses vss]
-lassign [plate XCcas 0 0 bottom s 10 [expr {[rowc U] - 15.6 - 0.6 - $yv}]] x y
-cut via3 $x $y
+# vssrf: Ccas's bottom plate straight up on Metal5, between M1's ring and M2's group, and along the
+# top edge to its pin beside ls, where the off-core Ls returns
+set x_rf [expr {($ring_z + [tx dummy1/XM2.d] - 1.8) / 2.0}]
+set y_rf [expr {$y_top - 1.0}]
+set x_rfpin [expr {[tx XM1.s] + 1.4}]
+wire m5 2.0 $x_rf [expr {[rowc U] + $width_of(XCcas) / 2.0 + 1.0}] $x_rf $y_rf [expr {$x_rfpin + 1.0}] $y_rf
+box values ${x_rfpin}um [expr {$y_top - 1.0}]um [expr {$x_rfpin + 1.6}]um ${y_top}um
+label vssrf n metal5
+port make
 
 # fb1: Rfb to the bottom plate of Cfb, on A
 m4to XRfb.a $A
@@ -806,6 +829,9 @@ up {*}[xy XM1.d] 2 5
 pin lm_d [tx XM1.d] [ty XM1.d] $y_top
 up {*}[xy XM1.s] 2 5
 pin ls [tx XM1.s] [ty XM1.s] $y_top 0.8
+# ls to Cex's bottom plate, under lm_d's pin, which starts higher on M1's drain
+lassign $capu(XCex,0,0) x y
+wire m5 1.2 [expr {$x + $width_of(XCex) / 2.0 + 0.6}] [ty XM1.s] [tx XM1.s] [ty XM1.s]
 up {*}[xy XM2.s] 2 5
 pin lm_s [tx XM2.s] [ty XM2.s] $y_top
 

@@ -312,6 +312,84 @@ def test_sp_short_sweep_fails(tmp_path, freq, reason):
     assert reason in run.stderr
 
 
+# blocker rejection and reverse gain
+
+BLOCKERS = {"0g7": (0.70e9, 0.96e9), "1g7": (1.71e9, 2.17e9), "2g4": (2.40e9, 2.4835e9),
+            "5g1": (5.15e9, 5.85e9)}
+
+
+def within(freq, low, high):
+    return (freq >= low - 1e6) & (freq <= high + 1e6)
+
+
+# series 10 nH and 0.5 pF between the ports: |S21|^2 = 1 / (1 + (X / 2 Z0)^2), X = wL - 1/(wC)
+def series_lc_db(freq, henry=10e-9, farad=0.5e-12):
+    reactance = 2 * np.pi * freq * henry - 1 / (2 * np.pi * freq * farad)
+    return -10 * np.log10(1 + (reactance / 100) ** 2)
+
+
+# Resonant at 2.25 GHz, the band's least gain is at 4.8 GHz (-8.15 dB). By hand: 0.7 GHz band
+# peaks at 0.95 GHz (-9.34 dB, +1.18), 1.7 at 2.15 (-0.07 dB, -8.08), 2.4 at 2.40 (-0.14 dB, -8.01),
+# 5.1 at 5.15 (-8.95 dB, +0.80). The last two peak on their low edge, so a lost edge shows by 0.1 dB.
+def test_sp_blocker_rejection(tmp_path):
+    ngspice("sp_blocker_lc.cir", tmp_path)
+    ngspice("sp_pad.cir", tmp_path)
+    got = figures(tmp_path, "sp")
+    print(got)
+    gain = series_lc_db(SP_FREQ)
+    least = gain[within(SP_FREQ, 3.1e9, 4.8e9)].min()
+    for tag, (low, high) in BLOCKERS.items():
+        expected = least - gain[within(SP_FREQ, low, high)].max()
+        assert got[f"reject_{tag}_db"] == pytest.approx(expected, abs=1e-3)
+    assert got["reject_0g7_db"] == pytest.approx(1.18, abs=0.01)
+    assert got["reject_1g7_db"] == pytest.approx(-8.08, abs=0.01)
+    assert got["reject_2g4_db"] == pytest.approx(-8.01, abs=0.01)
+    assert got["reject_5g1_db"] == pytest.approx(0.80, abs=0.01)
+
+
+# series RLC: the peak is 100 / (100 + R) at resonance, 7.5 GHz in high gain and 1.5 GHz in low
+def test_sp_reverse_peak_rlc(tmp_path):
+    ngspice("sp_reverse_rlc.cir", tmp_path)
+    got = figures(tmp_path, "sp")
+    print(got)
+    assert got["s12_hg_max_db"] == pytest.approx(20 * math.log10(0.8), abs=1e-3)
+    assert got["s12_hg_max_ghz"] == pytest.approx(7.5, abs=1e-6)
+    assert got["s12_lg_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+    assert got["s12_lg_max_ghz"] == pytest.approx(1.5, abs=1e-6)
+
+
+# S12 alone peaks (S21 is flat), so reading the wrong column shows
+def test_sp_reverse_peak_not_forward(tmp_path):
+    write_k_dips(tmp_path, "hg", [(12.0e9, 0.09)])
+    write_k_dips(tmp_path, "lg", [(0.3e9, 0.05)])
+    got = figures(tmp_path, "sp")
+    print(got)
+    assert got["s12_hg_max_db"] == pytest.approx(20 * math.log10(0.1), abs=1e-4)
+    assert got["s12_hg_max_ghz"] == pytest.approx(12.0, abs=1e-6)
+    assert got["s12_lg_max_db"] == pytest.approx(20 * math.log10(0.06), abs=1e-4)
+    assert got["s12_lg_max_ghz"] == pytest.approx(0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("tag", list(BLOCKERS))
+def test_sp_blocker_without_sample_fails(tmp_path, tag):
+    low, high = BLOCKERS[tag]
+    write_sp(tmp_path, "hg", True, SP_FREQ[~within(SP_FREQ, low, high)])
+    write_sp(tmp_path, "lg", True)
+    run = run_measure(tmp_path, "sp")
+    print(run.stderr.strip())
+    assert run.returncode != 0 and run.stdout == ""
+    assert f"no sample in the {low / 1e9:g} to {high / 1e9:g} GHz blocker band" in run.stderr
+
+
+def test_sp_blocker_coarse_fails(tmp_path):
+    write_sp(tmp_path, "hg", True, SP_FREQ[~within(SP_FREQ, 5.5e9, 5.55e9)])
+    write_sp(tmp_path, "lg", True)
+    run = run_measure(tmp_path, "sp")
+    print(run.stderr.strip())
+    assert run.returncode != 0 and run.stdout == ""
+    assert "5.15 to 5.85 GHz blocker band is sampled coarser" in run.stderr
+
+
 # noise
 
 def test_noise_pad_loss_and_temperature(tmp_path):

@@ -247,8 +247,8 @@ On the RF card the core misses three locked rows: high-gain S11 -6.36 dB at ff_c
 and ss_cold). The baseband card gives each of Magic's one-finger instances about 2 fF of gate-drain
 and of gate-source fringe, about 80 fF on M1, and the input match and the 6 GHz stability margin
 were centred on it. The RF card leaves that fringe to the extraction, and grouped fingers carry less
-gate capacitance on either card (`make netlistings`). The circuit is not mended in this revision;
-the three rows are open in the pending list.
+gate capacitance on either card (`make netlistings`). The circuit was not mended in that revision;
+the next section says how it was.
 
 ### The RF card's op run stopped on its first step
 
@@ -264,3 +264,58 @@ so the sign-off refuses every run on it and no row receives a value. The sign-of
 not count a row with no value as a catch. The writer's tests catch that slip (five of thirteen fail),
 and the planted fault that the RF configuration catches on a row is ng left out, which keeps the
 sizes but simulates each group as one wide finger: high-gain S21 falls to 0.24 dB at ss_cold.
+
+## Stable and matched on every netlisting
+
+These failures were seen while the core was made stable and matched on all five netlistings of
+`make netlistings`, by rerunning the sign-off's extracted sp and noise run folders with the core's
+netlist edited (the harness changes nothing else), then redrawing.
+
+### The output's return current drove stage 1 through the vss lead
+
+Near 6.5 GHz K_HG was 0.74 to 0.93 on the grouped and RF netlistings, with S12 at -21 to -23 dB.
+With the bench's 0.2 nH vss lead made 1 pH, S12 fell to -55 dB and K rose above 12 from 3 to 16 GHz;
+with the 1 nH vdd lead made 1 pH, K rose above 3. The buffer's output current returns to the chip
+mostly through the vss lead (8.8 ohm at 7 GHz), so vss moves by about a fifth of RFOUT's voltage; in a
+reverse run at 7 GHz, 1 V on RFOUT put 0.20 V on vss, 0.21 V on vcas and 0.15 V on vg1. Ccas tied M2's
+gate to vss, and M1's and M2's bulk is the substrate, which is vss. Moving both to an ideal ground
+raised K above 2.1; the bulk cannot move, because every device shares the one substrate and two grounds
+that tap it are shorted. The fix: Ccas's bottom plate on VSSRF, Ls's own ground, through a new core pin
+(K 1.03 to 1.08 at ff_cold on the RF card before the other changes, and 0.2 to 1.8 dB more least
+high-gain S21). Moving the vg1 bias
+filter's capacitor to VSSRF as well lowered K (0.84), so it stays on vss.
+
+### The supply lead's resonance near 0.75 GHz kept too little loss
+
+With 13.5 pF of the decap straight on vss and 32 pF through 4 ohm, K_HG fell to 0.48 to 0.60 near
+0.8 GHz at ff_cold once M1's fringe was gone (grouped netlistings), where the chain still had 17 dB of
+gain and the output reflected almost all power. The damping was already near its best value: 2 ohm
+made K negative and 8 ohm gave 0.68. The fix: all 34 units through the 4 ohm resistor, the same area;
+K from 0.6 to 1 GHz then stays above 4 on every netlisting (the drawn core, `make netlistings`).
+
+### The match could not be mended from the input network alone, and a first mend cost gain
+
+An explicit capacitor from vg1 to ls alone (about 150 fF) brought low-gain S11 to -8.0 dB on the RF
+card in threes, but left high-gain S11 at -7.0 dB at ff_cold and cost 0.57 dB of least high-gain S21
+at ss_hot on the baseband card. A longer Rfb alone left low-gain S11 at -6.1 to -6.7 dB; a shorter Lg,
+a larger Ls or a smaller Ls each made S11 or K worse; with Rfb removed K fell below 0 at 0.85 GHz on
+one instance a device. The fix that holds on all five netlistings: Cex of 97 fF (8 um) from vg1 to ls,
+Rfb at 1.8 kohm (3.25 um) and Lg at 2.05 nH, with the stability changes above, which bring the gain back.
+
+### A larger Cc1 for noise pushed the step over 14 dB
+
+Cc1 at 11.5 um costs 0.15 to 0.25 dB of NF at ss_hot against 13.2 um, but at 13.2 um the 4 GHz step
+reached 14.39 dB at ss_cold on the baseband card, and at 12.5 um 13.94 dB. Cc1 stays at 11.5 um; the
+NF at ss_hot is 3.85 dB (baseband) and 4.13 dB (RF card), 1.15 and 0.87 dB inside the limit.
+
+### Two stabilising tries that lost gain or K
+
+A 50 to 150 ohm resistor in series with the buffer's gate lowered K on every netlisting. A series RC
+across Ld (200 ohm with 0.2 pF) lifted K above 1.7 but cost 3 to 5 dB of gain in band.
+
+### The first planted fault in the stabilising part was caught by gain, not by K
+
+Ccas's bottom plate put back on vss, in schematic and layout, leaves K_HG at 1.017 on the RF card at
+ff_cold, so no K row catches it (high-gain S21 falls to 12.84 dB at ss_hot on the baseband card and
+fails s21_hg). The planted fault in the stabilising part is the damping resistor bypassed instead
+(tests/faults/decap_undamped.patch), which k_hg catches.
