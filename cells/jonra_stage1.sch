@@ -121,8 +121,8 @@ C {lab_pin.sym} 700 150 0 1 {name=l25 sig_type=std_logic lab=out1}
 N 700 70 700 50 {lab=ld}
 C {lab_pin.sym} 700 50 0 1 {name=l26 sig_type=std_logic lab=ld}
 T {0.2 pF: with stage 2's input resistance a
-high-pass below the band (2.4 GHz no longer
-gains more than the band); tuned out by Ld} 640 170 0 0 0.3 0.3 {layer=8}
+high-pass below the band; tuned out by Ld;
+at 12.5 um the step passed 14 dB at ss_cold} 640 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/rppd.sym} 1050 -200 2 0 {name=Rfb
 w=0.5u
 l=3.25u

@@ -83,7 +83,7 @@ Cases from the plan review
      - Ideal supply and ground hide a loop through the supply.
      - high
      - Bench leads as planned, and a damped on-core decap (13.5 pF plus 32 pF through 4 ohm, in
-       30 um units).
+       30 um units; since the stabilising revision all 45.5 pF through the 4 ohm, see F14).
      - All benches include the fixture; rows k_*, delta_* and idle_*. See also S1 and S2 below.
    * - R10
      - A 2 mA follower clips the low-gain compression point.
@@ -389,10 +389,13 @@ Cases from the review of the second pass and the MOS cards
 
 The fourth round reran the second pass's extracted sp runs with the netlist's MOS lines changed
 (the RF card, and Magic's fingers regrouped), net by net without their wiring, and read the low-gain
-band as group delay (F1 to F6); a reviewer then worked the planned cases in ngspice (F7 onward). This
-revision builds the RF card's sign-off configuration and the netlisting record. The circuit is
-unchanged, so the cases whose fix is a circuit change (F2 to F8, F11, F13, F14, and F1's mend) are
-named here with no fix yet, and no row here claims them.
+band as group delay (F1 to F6); a reviewer then worked the planned cases in ngspice (F7 onward). The
+RF card's sign-off configuration and the netlisting record came first; the stabilising revision then
+mended the circuit for F1, F5, F13 and F14 (Ccas on VSSRF, the whole decap damped, Cex beside M1's
+gate, Lg 2.05 nH, Lm 1.4 nH, Rfb 1.8 kohm, Cc1 11.5 um). Its figures below are from
+`signoff run` of signoff/jonra.toml and signoff/jonra_rf.toml and from `make netlistings`, all on the
+extracted core of that revision. The cases that belong to the low-gain redesign (F2 to F4, F6 to F8,
+F11) are named here with no fix yet, and no row here claims them.
 
 .. list-table::
    :header-rows: 1
@@ -407,11 +410,13 @@ named here with no fix yet, and no row here claims them.
      - The design holds only on the baseband card as Magic's fingers netlist it: on the RF card one
        instance a finger, K_HG 0.794 at ff_cold near 6.7 GHz and S11_LG -6.51 dB.
      - high
-     - A second sign-off configuration on the RF card, signoff/jonra_rf.toml, in CI. The circuit's
-       mend (a match set by Ls, Lg and M1's own gate capacitance, out-of-band loss for the K dips)
-       is not made in this revision.
-     - signoff/jonra_rf.toml: s11_hg -6.36 dB (ff_cold), s11_lg -5.21 dB (ss_cold) and k_hg 0.594
-       (ff_cold, 0.8 GHz) missed, open in signoff/pending; every other locked row met.
+     - A second sign-off configuration on the RF card, signoff/jonra_rf.toml, in CI. The match set
+       by Ls, Lg, M1's own gate capacitance and Cex (8 um cap_cmim, about 97 fF, vg1 to ls), with
+       Lg 2.05 nH and Rfb 1.8 kohm; stage 1 referred to its own ground (Ccas on VSSRF) and the whole
+       decap damped for the K dips (F14).
+     - signoff/jonra_rf.toml ends SIGNOFF PASS: s11_hg -8.09 dB (ff_cold), s11_lg -9.62 dB
+       (ss_cold), k_hg 1.250 (ff_cold, 6.45 GHz), every locked row met; signoff/jonra.toml: s11_hg
+       -9.47 dB, s11_lg -9.36 dB, k_hg 2.294.
    * - F2
      - Low gain is narrow-band, so RANGE moves the group delay by up to 98 ps at a channel centre.
      - high
@@ -421,24 +426,30 @@ named here with no fix yet, and no row here claims them.
      - The 4 GHz step sits 0.64 dB inside its 10 dB limit at ff_cold.
      - medium
      - None in this revision: centred with the low-gain redesign.
-     - Row gain_step: 10.64 dB at ff_cold on the baseband card, 10.24 dB on the RF card.
+     - Row gain_step: 11.13 (ff_cold) to 13.17 dB (ss_cold) on the baseband card, 11.00 to 12.04 dB
+       on the RF card (before the stabilising revision 10.64 and 10.24 dB at ff_cold).
    * - F4
      - The wiring loss lies on a few nodes, out2 and the in2 switch's node first.
      - medium
      - None in this revision: the new low-gain cut removes the in2 switch node.
-     - `make wiring-loss` prints the per-net table; open as wiring_loss.
+     - `make wiring-loss` prints the per-net table (2.83 dB at ss_hot; out2 0.97, vg1 0.52, sh4
+       0.46 dB lead); open as wiring_loss.
    * - F5
      - s22_hg has 0.14 dB of margin; the idle rows' 70.5 uV is a DC drop, not a signal; the NF
        margin is 1.57 dB.
      - medium
-     - None in this revision. The datasheet states the idle rows' DC cause.
-     - Rows s22_hg (-10.14 dB at tt, baseband card; -12.97 dB on the RF card), idle_hg and idle_lg
-       (70.5 uV on both cards), nf_hg (3.43 dB baseband, 3.89 dB RF, at ss_hot).
+     - s22_hg's margin grew with the stabilising revision's changes; no change aimed at it alone.
+       The idle rows stay a DC reading, stated with its cause in the datasheet's *Performance*. The NF margin is stated there too; it shrank, the cost of Cc1 at 11.5 um (for
+       the step), the damped decap and Cex.
+     - Rows s22_hg (-12.01 dB at tt on the baseband card, 2.0 dB margin; -14.61 dB on the RF card),
+       idle_hg and idle_lg (70.5 uV at ff_cold on both cards: the bench's VSS lead's DC drop through
+       the 415 ohm output shunt), nf_hg (3.85 dB baseband, 1.15 dB margin; 4.13 dB RF, 0.87 dB
+       margin; at ss_hot).
    * - F6
      - The current stays at 10.23 mA at tt against the aim of 9 mA.
      - medium
      - None in this revision.
-     - Row supply_current_tt; open as current_budget.
+     - Row supply_current_tt (10.22 mA at tt); open as current_budget.
    * - F7
      - A cut at ld alone is neither flat nor matched.
      - medium
@@ -458,10 +469,11 @@ named here with no fix yet, and no row here claims them.
        threes, a remainder joining the last group, with rfmode=1); the other netlistings are
        recorded. Two planted slips of the writer are caught: ng left out by s21_hg on the RF card,
        and widths left per finger by the writer's tests.
-     - signoff/jonra_rf.toml as F1; `make netlistings`, worst of four corners: K_HG 1.288
-       (baseband per finger), 0.794 (RF per finger), 0.845 (baseband in threes), 0.594 (RF in
-       threes), 0.575 (RF one instance a device), in the datasheet's *Device models*;
-       tests/test_rf_netlist.py.
+     - signoff/jonra_rf.toml as F1; `make netlistings`, worst of four corners, before the
+       stabilising revision: K_HG 1.288 (baseband per finger), 0.794 (RF per finger), 0.845
+       (baseband in threes), 0.594 (RF in threes), 0.575 (RF one instance a device); after it:
+       2.294, 1.323, 1.294, 1.250, 2.835, and S11 at most -8.09 dB in both ranges on all five, in
+       the datasheet's *Device models*; tests/test_rf_netlist.py.
    * - F10
      - The RF card's non-quasi-static channel slows transients about fourfold.
      - medium
@@ -484,12 +496,28 @@ named here with no fix yet, and no row here claims them.
    * - F13
      - No selectivity below the band: 2.4 GHz gets 1.5 dB more gain than the band's least at tt.
      - medium
-     - None in this revision: belongs to the stabilisation, which cuts gain below the band.
-     - None yet.
+     - Cc1 at 11.5 um (0.2 pF) with stage 2's input resistance high-passes below the band; the
+       damped decap and the damping of the 0.8 GHz loop remove the low-frequency peak. Not a full
+       cure: 2.4 GHz still gets up to 0.45 dB more gain than the band's least at ff_cold on the
+       baseband card; a larger Cc1 raised the step over 14 dB, so it was not spent there.
+     - The sp bench prints reject_0g7_db, reject_1g7_db, reject_2g4_db and reject_5g1_db, recorded
+       at every corner on both cards in the datasheet (not gated): baseband +4.6 to +5.2, -0.03 to
+       +0.90, -0.45 to +0.48, +1.09 to +1.54 dB; RF card +4.2 to +5.7, +0.38 to +0.81, +0.19 to
+       +0.54, -0.94 to +0.34 dB (before: -1.5 dB at 2.4 GHz at tt, -2.4 dB at ff_cold).
    * - F14
      - Each K dip has its own mechanism: output reflection with gain at 0.8 GHz, the reverse path
        through Rfb and Cfb near 6.7 GHz.
      - high
-     - None in this revision. The sp bench now prints the frequency of each range's least K.
-     - sp bench k_hg_min_ghz: 0.8 GHz at ff_cold and 6.35 to 6.55 GHz at tt and ss_cold on the RF
-       card.
+     - Reruns of the sign-off's extracted sp folders found a third mechanism under both dips: the
+       buffer's output current returns through the 0.2 nH VSS lead and moves vss by about a fifth
+       of RFOUT's voltage near 7 GHz, which Ccas put on M2's gate (with that lead at 1 pH, S12 fell
+       to -55 dB and K rose above 12 from 3 to 16 GHz). Fixes: Ccas's bottom plate on VSSRF through
+       a new core pin; all 34 decap units through the 4 ohm damping resistor, which damps the supply
+       lead's resonance near 0.75 GHz; Lm at 1.4 nH. The planted fault decap_undamped (the damping
+       resistor bypassed, in schematic and layout alike) is caught by k_hg.
+     - Rows k_hg and k_lg in both configurations: least K_HG 2.294 (baseband) and 1.250 (RF in
+       threes, ff_cold, 6.45 GHz); K from 0.6 to 1 GHz above 4 on all five netlistings; the sp bench
+       prints S12's most over 0.1 to 20 GHz: in band -32 to -37 dB, but a passive, nearly
+       reciprocal peak near 11 to 12 GHz of -5.9 to -8.9 dB (baseband) and -10.8 to -13.7 dB (RF),
+       where S21 is about -9 dB, which comes with Ccas's path to VSSRF; recorded in the datasheet,
+       not mended.
