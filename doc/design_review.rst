@@ -480,7 +480,8 @@ F11) are named here with no fix yet, and no row here claims them.
      - The RF configuration's op bench starts from the operating point and runs 300 ns a range
        (benches/op_rf.spice); the other decks are short enough as they are.
      - `signoff run signoff/jonra_rf.toml` took 214 s on 8 cores, its longest deck p1db at about
-       190 s; the whole of .ci/run took 551 s on a clean clone with all three configurations.
+       190 s; the whole of .ci/run took 551 s on a clean clone with all three configurations, and
+       523 s after the stabilising revision (its RF spec group 213 s).
    * - F11
      - Moving the whole step off stage 2 departs from the specification's rsil shunt on out2.
      - low
