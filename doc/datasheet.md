@@ -41,8 +41,9 @@ to rfin (2.05 nH), Ls from ls to VSSRF (0.775 nH), Lm from lm_d to lm_s (1.4 nH)
 VDD (6.3 nH). You must join the core's vssrf pin to VSSRF, the ground that Ls returns to, and give
 VSSRF its own ground connection: the buffer's output current returns through VSS, and on a ground
 shared with it the cascode gate's decoupling feeds RFOUT's signal back into stage 1. With Ccas on
-VSS, high-gain K fell below 1 near 6.5 GHz on the RF card in the last revision, and in this one
-high-gain S21 falls to 12.84 dB at ss_hot and K_HG to 1.017 on the RF card at ff_cold (*Design
+VSS, high-gain K fell below 1 near 6.5 GHz on the RF card in the last revision; in this one, a
+rerun of the sign-off's extracted sp runs with Ccas's line moved to VSS gave high-gain S21 of
+12.84 dB at ss_hot on the baseband card and K_HG of 1.017 on the RF card at ff_cold (*Design
 failures*, section *Stable and matched on every netlisting*). You must also join fb to in2 beside
 the core, which closes stage 2's feedback loop. The two are separate pins only so that the loop can
 be opened for a stability test. netlist/jonra_top.spice shows both connections.
@@ -67,7 +68,7 @@ is untrimmed: it is 11.13 to 13.17 dB at 4 GHz over the corners on the baseband 
 12.04 dB on the RF card, as drawn, with no trim. Across the band it is 12.24 to 12.70 dB at 3.1 GHz
 and 14.80 to 18.33 dB at 4.8 GHz on the baseband card (13.12 to 13.81 and 13.75 to 17.51 dB on the
 RF card): it is largest at the band's top edge, because both shunts cut through capacitors, and at
-4.8 GHz it passes the second pass's aim of 14 dB (open item step_band_edges). These are the sp
+4.8 GHz it exceeds the second pass's aim of at most 14 dB (open item step_band_edges). These are the sp
 bench's step figures at each corner, extracted core, in the sign-off runs.
 
 Low gain is the range for strong nearby transmitters, and it compresses later than high gain: the

@@ -281,14 +281,15 @@ reverse run at 7 GHz, 1 V on RFOUT put 0.20 V on vss, 0.21 V on vcas and 0.15 V 
 gate to vss, and M1's and M2's bulk is the substrate, which is vss. Moving both to an ideal ground
 raised K above 2.1; the bulk cannot move, because every device shares the one substrate and two grounds
 that tap it are shorted. The fix: Ccas's bottom plate on VSSRF, Ls's own ground, through a new core pin
-(K 1.03 to 1.08 at ff_cold on the RF card before the other changes, and 0.2 to 1.8 dB more least
-high-gain S21). Moving the vg1 bias
-filter's capacitor to VSSRF as well lowered K (0.84), so it stays on vss.
+(with the supply resonance below held down by an ideal 30 pF through 5 ohm, K 1.03 to 1.08 at ff_cold
+on the RF card before the other changes; least high-gain S21 moved by -0.5 to +2.0 dB over the
+corners and the two cards). Moving the vg1 bias
+filter's capacitor to VSSRF as well lowered K (0.84 in the same run), so it stays on vss.
 
 ### The supply lead's resonance near 0.75 GHz kept too little loss
 
-With 13.5 pF of the decap straight on vss and 32 pF through 4 ohm, K_HG fell to 0.48 to 0.60 near
-0.8 GHz at ff_cold once M1's fringe was gone (grouped netlistings), where the chain still had 17 dB of
+With 13.5 pF of the decap straight on vss and 32 pF through 4 ohm, K_HG fell to 0.48 to 0.85 near
+0.8 GHz at ff_cold once M1's fringe was gone (the grouped netlistings, with Ccas on either ground), where the chain still had 17 dB of
 gain and the output reflected almost all power. The damping was already near its best value: 2 ohm
 made K negative and 8 ohm gave 0.68. The fix: all 34 units through the 4 ohm resistor, the same area;
 K from 0.6 to 1 GHz then stays above 4 on every netlisting (the drawn core, `make netlistings`).
@@ -304,18 +305,20 @@ Rfb at 1.8 kohm (3.25 um) and Lg at 2.05 nH, with the stability changes above, w
 
 ### A larger Cc1 for noise pushed the step over 14 dB
 
-Cc1 at 11.5 um costs 0.15 to 0.25 dB of NF at ss_hot against 13.2 um, but at 13.2 um the 4 GHz step
+Cc1 at 11.5 um costs 0.24 to 0.26 dB of NF at ss_hot against 13.2 um, but at 13.2 um the 4 GHz step
 reached 14.39 dB at ss_cold on the baseband card, and at 12.5 um 13.94 dB. Cc1 stays at 11.5 um; the
 NF at ss_hot is 3.85 dB (baseband) and 4.13 dB (RF card), 1.15 and 0.87 dB inside the limit.
 
 ### Two stabilising tries that lost gain or K
 
-A 50 to 150 ohm resistor in series with the buffer's gate lowered K on every netlisting. A series RC
-across Ld (200 ohm with 0.2 pF) lifted K above 1.7 but cost 3 to 5 dB of gain in band.
+A 50 to 150 ohm resistor in series with the buffer's gate lowered K on four of the five netlistings.
+A series RC across Ld (200 ohm with 0.2 pF) lifted K near 6.5 GHz above 1.9 at tt and ss_hot, but
+cost 4.6 to 5.4 dB of least high-gain S21 and left the 0.8 GHz dip at ff_cold.
 
-### The first planted fault in the stabilising part was caught by gain, not by K
+### Ccas back on vss, the first fault tried for the stabilising part, moves gain more than K
 
-Ccas's bottom plate put back on vss, in schematic and layout, leaves K_HG at 1.017 on the RF card at
-ff_cold, so no K row catches it (high-gain S21 falls to 12.84 dB at ss_hot on the baseband card and
-fails s21_hg). The planted fault in the stabilising part is the damping resistor bypassed instead
-(tests/faults/decap_undamped.patch), which k_hg catches.
+Ccas's bottom plate put back on vss, tried as a rerun of the sign-off's extracted sp runs with that
+one line of the netlist edited (not drawn), leaves K_HG at 1.017 on the RF card at ff_cold, so no K
+row would catch it; high-gain S21 falls to 12.84 dB at ss_hot on the baseband card, which s21_hg
+would. The planted fault in the stabilising part is the damping resistor bypassed instead
+(tests/faults/decap_undamped.patch, drawn and extracted), which k_hg catches.
