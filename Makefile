@@ -67,7 +67,7 @@ build/lvs/%.spice: cells/%.sch
 # bench is the drawn core's (signoff/jonra_core.toml). signoff sim exits 1 when a row misses at the
 # corner asked, so each run is kept, and a run that prints no figure line stops here.
 RUNS := $(BENCHES:%=jonra:%) $(CORE_BENCHES:%=jonra_core:%)
-CORNERS := tt ss_hot ss_cold ff_cold
+CORNERS := tt ss_hot ss_cold ff_cold ff_cold_bcs
 define RUN_BENCHES
 for run in $(RUNS); do for corner in $(1); do \
   config=$${run%%:*}; bench=$${run#*:}; \

@@ -11,7 +11,12 @@ T_REFERENCE = 290.0
 SLACK_HZ = 1e6
 BAND_HZ = (3.1e9, 4.8e9)
 BAND_STEP_HZ = 0.1e9
-STEP_HZ = (3.1e9, 4e9, 4.8e9)
+STEP_HZ = (3.1e9, 3.5e9, 4e9, 4.5e9, 4.8e9)
+# 802.15.4 UWB channels 1 to 3, 499.2 MHz wide: group delay on the fine in-band sweep
+CHANNEL_HZ = (("3g5", 3494.4e6), ("4g", 3993.6e6), ("4g5", 4492.8e6))
+CHANNEL_HALF_HZ = 249.6e6
+CHANNEL_STEP_HZ = 10e6
+CHANNEL_MIN_POINTS = 8
 STABILITY_HZ = (0.1e9, 20e9)
 BLOCKER_HZ = (("0g7", 0.70e9, 0.96e9), ("1g7", 1.71e9, 2.17e9), ("2g4", 2.40e9, 2.4835e9),
               ("5g1", 5.15e9, 5.85e9))
@@ -101,6 +106,21 @@ def blocker(freq, low, high, path):
     return inside
 
 
+# A channel needs samples at both ends and no gap over 10 MHz, or its group delay's spread goes unseen.
+def channel(freq, centre, path):
+    low, high = centre - CHANNEL_HALF_HZ, centre + CHANNEL_HALF_HZ
+    name = f"{centre / 1e6:g} MHz channel ({low / 1e6:g} to {high / 1e6:g} MHz)"
+    inside = (freq >= low - SLACK_HZ) & (freq <= high + SLACK_HZ)
+    points = freq[inside]
+    if points.size < CHANNEL_MIN_POINTS:
+        fail(f"{path}: {points.size} samples in the {name}; need {CHANNEL_MIN_POINTS}")
+    if abs(points[0] - low) > SLACK_HZ or abs(points[-1] - high) > SLACK_HZ:
+        fail(f"{path}: the {name} is not sampled at both ends")
+    if np.max(np.diff(points)) > CHANNEL_STEP_HZ * (1 + 1e-6):
+        fail(f"{path}: the {name} has a gap over 10 MHz")
+    return inside
+
+
 def span(freq, low, high, path):
     if freq[0] > low + SLACK_HZ or freq[-1] < high - SLACK_HZ:
         fail(f"{path}: sweep {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz does not reach "
@@ -117,6 +137,15 @@ def point(freq, target, path):
 
 def db(value):
     return 20 * np.log10(np.abs(value))
+
+
+# tau = -dphi/domega of the unwrapped phase, by central differences; positive for a lagging phase.
+# A step over 90 degrees between samples could unwrap by a whole turn wrong, so it fails.
+def group_delay(freq, s21, path):
+    phase = np.unwrap(np.angle(s21))
+    if np.max(np.abs(np.diff(phase))) > np.pi / 2:
+        fail(f"{path}: S21's phase turns over 90 degrees between samples; too coarse to unwrap")
+    return -np.gradient(phase, 2 * np.pi * freq)
 
 
 def rollett(s11, s12, s21, s22):
@@ -201,6 +230,8 @@ def measure_sp(options):
     s21_at = {}
     worst = {}
     blocker_max = {}
+    delay = {}
+    spread = {}
     for mode in ("hg", "lg"):
         table = read_table(options.dir, f"sp_{mode}.dat")
         path = table["path"]
@@ -223,19 +254,32 @@ def measure_sp(options):
             "delta_max": np.max(delta),
             "s12_max": reverse[most],
             "s12_max_ghz": freq[stable][most] / 1e9,
+            "ripple": np.ptp(db(s21[inside])),
         }
         if mode == "hg":
             blocker_max = {tag: np.max(db(s21[blocker(freq, low, high, path)]))
                            for tag, low, high in BLOCKER_HZ}
+
+        # group delay on the fine sweep: at each channel's centre, and its spread over the channel
+        fine = read_table(options.dir, f"sp_{mode}_band.dat")
+        fine_freq = scale(fine, "frequency")
+        channels = [channel(fine_freq, centre, fine["path"]) for _, centre in CHANNEL_HZ]
+        tau = 1e12 * group_delay(fine_freq, vector(fine, "S_2_1", True), fine["path"])
+        delay[mode] = np.array([tau[point(fine_freq, centre, fine["path"])] for _, centre in CHANNEL_HZ])
+        spread[mode] = max(np.ptp(tau[inside_channel]) for inside_channel in channels)
+
+    step = {target: s21_at["hg"][target] - s21_at["lg"][target] for target in STEP_HZ}
+    delay_diff = delay["hg"] - delay["lg"]
+    widest = int(np.argmax(np.abs(delay_diff)))
     return [
         ("s21_hg_min_db", worst["hg"]["s21_min"]),
         ("s21_hg_4g_db", s21_at["hg"][4e9]),
         ("s21_lg_4g_db", s21_at["lg"][4e9]),
         ("s11_hg_max_db", worst["hg"]["s11_max"]),
         ("s11_lg_max_db", worst["lg"]["s11_max"]),
-        ("step_4g_db", s21_at["hg"][4e9] - s21_at["lg"][4e9]),
-        ("step_3g1_db", s21_at["hg"][3.1e9] - s21_at["lg"][3.1e9]),
-        ("step_4g8_db", s21_at["hg"][4.8e9] - s21_at["lg"][4.8e9]),
+        ("step_4g_db", step[4e9]),
+        ("step_3g1_db", step[3.1e9]),
+        ("step_4g8_db", step[4.8e9]),
         ("s22_hg_max_db", worst["hg"]["s22_max"]),
         ("k_hg_min", worst["hg"]["k_min"]),
         ("k_hg_min_ghz", worst["hg"]["k_min_ghz"]),
@@ -249,6 +293,22 @@ def measure_sp(options):
         ("s12_hg_max_ghz", worst["hg"]["s12_max_ghz"]),
         ("s12_lg_max_db", worst["lg"]["s12_max"]),
         ("s12_lg_max_ghz", worst["lg"]["s12_max_ghz"]),
+        ("step_3g5_db", step[3.5e9]),
+        ("step_4g5_db", step[4.5e9]),
+        ("step_band_min_db", min(step.values())),
+        ("step_band_max_db", max(step.values())),
+        # most less least |S21| over the band
+        ("ripple_hg_db", worst["hg"]["ripple"]),
+        ("ripple_lg_db", worst["lg"]["ripple"]),
+        ("ripple_excess_db", worst["lg"]["ripple"] - worst["hg"]["ripple"]),
+        *((f"gd_{mode}_{tag}_ps", delay[mode][j]) for mode in ("hg", "lg")
+          for j, (tag, _) in enumerate(CHANNEL_HZ)),
+        # high gain's group delay less low gain's, at the channel centre where it is widest
+        ("gd_diff_max_ps", abs(delay_diff[widest])),
+        ("gd_diff_signed_ps", delay_diff[widest]),
+        # most less least group delay within a channel, the widest of the three
+        ("gd_var_hg_ps", spread["hg"]),
+        ("gd_var_lg_ps", spread["lg"]),
     ]
 
 
@@ -413,7 +473,8 @@ def parse(arguments):
     parser = argparse.ArgumentParser(description="JONRA bench measurements")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    commands.add_parser("sp", parents=[common], help="S-parameters, K with its frequency, and delta")
+    commands.add_parser("sp", parents=[common],
+                        help="S-parameters, K with its frequency, delta, and group delay in the channels")
 
     noise = commands.add_parser("noise", parents=[common], help="noise figure over the band, both ranges")
     noise.add_argument("--temp-c", type=float, default=None,

@@ -24,6 +24,10 @@ let idd_ma = -1000*i(vdd)
 print range_open_v idd_ma
 sp lin 399 0.1G 20G
 wrdata sp_hg.dat S_1_1 S_2_1 S_1_2 S_2_2
+* in band on 7.8 MHz steps (499.2 MHz / 64), so the centres and edges of the 802.15.4 UWB
+* channels 1 to 3 (3494.4, 3993.6, 4492.8 MHz, 499.2 MHz wide) fall on the grid
+sp lin 257 2995.2MEG 4992MEG
+wrdata sp_hg_band.dat S_1_1 S_2_1 S_1_2 S_2_2
 
 * pin driven low
 alter ropen 1m
@@ -32,5 +36,7 @@ let idd_lg_ma = -1000*i(vdd)
 print idd_lg_ma
 sp lin 399 0.1G 20G
 wrdata sp_lg.dat S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 257 2995.2MEG 4992MEG
+wrdata sp_lg_band.dat S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 .end

@@ -47,18 +47,18 @@ model=sg13_lv_nmos
 spiceprefix=X}
 N 370 -230 370 -250 {lab=vdd}
 C {lab_pin.sym} 370 -250 0 1 {name=l11 sig_type=std_logic lab=vdd}
-N 330 -200 310 -200 {lab=g5}
-C {lab_pin.sym} 310 -200 0 0 {name=l12 sig_type=std_logic lab=g5}
+N 330 -200 310 -200 {lab=g5m}
+C {lab_pin.sym} 310 -200 0 0 {name=l12 sig_type=std_logic lab=g5m}
 N 370 -170 370 -150 {lab=s5}
 C {lab_pin.sym} 370 -150 0 1 {name=l13 sig_type=std_logic lab=s5}
 N 370 -200 460 -200 {lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {source follower, 90 um at about 3.5 mA
+T {source follower, 90 um at about 3.1 mA
 into 50 ohm} 290 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 100 0 0 {name=M6
 l=0.2u
-w=120u
-ng=8
+w=105u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -69,9 +69,10 @@ C {lab_pin.sym} 310 100 0 0 {name=l16 sig_type=std_logic lab=vb3}
 N 370 130 370 150 {lab=vss}
 C {lab_pin.sym} 370 150 0 1 {name=l17 sig_type=std_logic lab=vss}
 N 370 100 370 130 {lab=vss}
-T {tail current source, 51 times MR6 from vb3:
-the follower's gm buys back part of the drawn
-core's wiring loss at 4.8 GHz; 0.2 um long:
+T {tail current source, 44 times MR6 from vb3, about
+3.1 mA: one finger less than at 51 times, its 0.4 mA
+went to stage 2's M4; the follower's gm buys back part
+of the drawn core's wiring loss at 4.8 GHz; 0.2 um long:
 less drain capacitance on s5} 290 170 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=Cout1
 model=cap_cmim
@@ -135,3 +136,20 @@ the drawn core for about half a dB of gain; it
 ties rfout to vss at DC, so a load returned to
 another ground sees vss's offset through it
 (67 uV at tt in the op bench)} 940 -130 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/rppd.sym} 1700 -200 0 0 {name=Rst
+w=2u
+l=0.65u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 1700 -230 1700 -250 {lab=g5}
+C {lab_pin.sym} 1700 -250 0 1 {name=l30 sig_type=std_logic lab=g5}
+N 1700 -170 1700 -150 {lab=g5m}
+C {lab_pin.sym} 1700 -150 0 1 {name=l31 sig_type=std_logic lab=g5m}
+T {gate stopper, rppd 2 x 0.65 um, 118 ohm: damps the
+follower's gate above the band (K under 1 near 8 to 10 GHz
+on the grouped netlistings once in2's shunt went); drawn
+at 197 ohm it cost 0.3 dB of high gain at ss_hot, and
+none left K_LG at 0.93; with M5's gate, a pole far above the band} 1640 -130 0 0 0.3 0.3 {layer=8}

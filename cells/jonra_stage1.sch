@@ -16,6 +16,7 @@ C {iopin.sym} -300 -140 0 0 {name=p8 sim_pinnumber=8 lab=lm_s}
 C {iopin.sym} -300 -110 0 0 {name=p9 sim_pinnumber=9 lab=ld}
 C {opin.sym} -300 -80 0 0 {name=p10 sim_pinnumber=10 lab=out1}
 C {iopin.sym} -300 -50 0 0 {name=p11 sim_pinnumber=11 lab=vssrf}
+C {ipin.sym} -300 -20 0 0 {name=p12 sim_pinnumber=12 lab=rangeq}
 C {sg13g2_pr/cap_cmim.sym} 0 100 2 0 {name=Cin1
 model=cap_cmim
 w=27.5u
@@ -164,3 +165,73 @@ T {beside M1's Cgs, 0.1 pF: sets the input
 resonance with Lg and Ls, so the match no longer
 rests on the gate fringe that the MOS cards model
 differently; bottom plate on ls} 290 470 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/rppd.sym} 1400 -200 0 0 {name=Rld
+w=3u
+l=1u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 1400 -230 1400 -250 {lab=ld}
+C {lab_pin.sym} 1400 -250 0 1 {name=l81 sig_type=std_logic lab=ld}
+N 1400 -170 1400 -150 {lab=sl1}
+C {lab_pin.sym} 1400 -150 0 1 {name=l82 sig_type=std_logic lab=sl1}
+T {low-gain cut at ld, rppd 3 x 1 um, 110 ohm at tt
+(100 to 119 ohm, flat over temperature): most of the step,
+ahead of M3, so low gain compresses late; it de-Qs Ld's
+tank and makes low gain faster, which stage 2's out2 shunt
+partly undoes; in rppd, so the rsil's rise with temperature
+sets less of the step} 1340 -130 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 100 0 0 {name=Mld
+l=0.13u
+w=50u
+ng=5
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 1400 70 1400 50 {lab=vdd}
+C {lab_pin.sym} 1400 50 0 1 {name=l83 sig_type=std_logic lab=vdd}
+N 1360 100 1340 100 {lab=rangeq}
+C {lab_pin.sym} 1340 100 0 0 {name=l84 sig_type=std_logic lab=rangeq}
+N 1400 130 1400 150 {lab=sl1}
+C {lab_pin.sym} 1400 150 0 1 {name=l85 sig_type=std_logic lab=sl1}
+N 1400 100 1400 70 {lab=vdd}
+T {ld's switch, 50 um PMOS, source at vdd: full gate
+drive and no DC across it (ld sits 70 mV under vdd);
+about 30 to 60 ohm on over the corners, a third of the
+cut, counted in the step's spread; behind Rld its off
+capacitance loads ld little; 120 um cost 0.8 dB of high gain} 1340 170 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/rppd.sym} 1750 -200 0 0 {name=Rby
+w=0.5u
+l=1.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 1750 -230 1750 -250 {lab=fb1}
+C {lab_pin.sym} 1750 -250 0 1 {name=l86 sig_type=std_logic lab=fb1}
+N 1750 -170 1750 -150 {lab=sb1}
+C {lab_pin.sym} 1750 -150 0 1 {name=l87 sig_type=std_logic lab=sb1}
+T {Rfb's low-gain bypass, rppd 0.5 x 1.5 um, 0.9 kohm:
+with Rfb, about 0.6 kohm in low gain, where the cut at ld
+lowers the feedback's gain; holds s11 in low gain (-6.8 dB
+without it on the baseband card) and adds a little delay} 1690 -130 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1730 100 0 0 {name=Mby
+l=0.13u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 1750 70 1750 50 {lab=ld}
+C {lab_pin.sym} 1750 50 0 1 {name=l88 sig_type=std_logic lab=ld}
+N 1710 100 1690 100 {lab=rangeq}
+C {lab_pin.sym} 1690 100 0 0 {name=l89 sig_type=std_logic lab=rangeq}
+N 1750 130 1750 150 {lab=sb1}
+C {lab_pin.sym} 1750 150 0 1 {name=l90 sig_type=std_logic lab=sb1}
+N 1750 100 1790 100 {lab=vdd}
+C {lab_pin.sym} 1790 100 0 1 {name=l91 sig_type=std_logic lab=vdd}
+T {bypass switch, 10 um PMOS between ld and fb1,
+both near vdd: 140 to 320 ohm on, in series with Rby} 1690 170 0 0 0.3 0.3 {layer=8}

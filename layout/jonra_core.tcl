@@ -50,25 +50,28 @@ set devices {
     XCex   cap   8      8     1   {vg1 ls}
     XCcas  cap   30     30    1   {vcas vssrf}
     XCc1   cap   11.5   11.5  1   {in2 ld}
-    XRfb   rppd  0.5    3.25  1   {fb1 ld}
+    XRfb   rppd  0.5    3.25  1   {ld fb1}
     XCfb   cap   30     30    1   {vg1 fb1}
+    XRby   rppd  0.5    1.5   1   {fb1 sb1}
+    XMby   pmos  10     0.13  1   {sb1 rangeq ld}
+    XRld   rppd  3      1     1   {sl1 ld}
+    XMld   pmos  50     0.13  5   {sl1 rangeq vdd}
     XM3    nmos  44     0.13  4   {out2 in2 vss}
-    XM4    pmos  90     0.2   9   {out2 vb2 vdd}
+    XM4    pmos  110    0.2   11  {out2 vb2 vdd}
     XRf    rppd  0.5    9.1   1   {out2 fb}
-    XRsh   rsil  6      0.63  1   {out2 sh1}
-    XCsh1  cap   7.35   7.35  1   {sh1 sh2}
-    XCsh2  cap   7.35   7.35  1   {sh1 sh2}
-    XMsw   nmos  20     0.13  2   {sh2 rangeb vss}
+    XRsh   rsil  0.5    5     1   {out2 sh1}
+    XCsh1  cap   15     15    1   {sh1 sh2}
+    XMsw   nmos  60     0.13  6   {sh2 rangeb vss}
     XMpu   pmos  0.15   10    1   {range vss vdd}
     XMi1   pmos  4      0.13  1   {rangeb range vdd}
     XMi2   nmos  2      0.13  1   {rangeb range vss}
-    XRsh2  rsil  1      1     1   {in2 sh3}
-    XCsh3  cap   30     30    1   {sh3 sh4}
-    XMsw2  nmos  80     0.13  8   {sh4 rangeb vss}
+    XMi3   pmos  4      0.13  1   {rangeq rangeb vdd}
+    XMi4   nmos  2      0.13  1   {rangeq rangeb vss}
     XCc2   cap   27.6   27.6  1   {g5 out2}
-    XRg5   rppd  0.5    20    1   {g5 vg3}
-    XM5    nmos  90     0.13  9   {vdd g5 s5}
-    XM6    nmos  120    0.2   8   {s5 vb3 vss}
+    XRg5   rppd  0.5    20    1   {vg3 g5}
+    XRst   rppd  2      0.65  1   {g5 g5m}
+    XM5    nmos  90     0.13  9   {vdd g5m s5}
+    XM6    nmos  105    0.2   7   {s5 vb3 vss}
     XRout  rppd  1      1.3   1   {rfout vss}
     XCout  cap   27.5   27.5  4   {s5 rfout}
     xcdmp  cap   30     30    34  {vdd dmp}
@@ -83,14 +86,17 @@ set unit_fingers {XMP1 2 XMP2 2 XMP0 2}
 # device: ds = drain left, source right; sd = the other way; dd = both on the left, the source
 # nearer the device
 # RF line: the first gap is Cex's slot; the gap after M1's group keeps M2's over Ccas and has room
-# for vssrf's wire; R1 sits over Cfb, whose top plate is its vg1 end; the gaps before Cc1 and Rsh2
-# keep stage 2 and the buffer at the x that the fixed risers of vb2, vg3 and vb3 are drawn for
+# for vssrf's wire; R1 sits over Cfb, whose top plate is its vg1 end. Stage 1's switches follow Rfb:
+# Rby against Rfb's fb1 end, then Mby and Mld in one well, then Rld against Cc1, so that each new
+# branch is a metal2 link and a short rise to ld. The gap before M3 keeps stage 2 over Csh1 and the
+# out2 drop at Cc2's corner; the gap before Rg5 keeps the buffer beside Cout and at the x that the
+# fixed risers of vg3 and vb3 are drawn for. The logic sits past the buffer, clear of every RF net
 set rf_line {
     dummy1/XM1 15.5 ds  XM1 4.6 dd  dummy2/XM1 1.0 ds  XMR1 1.0 ds  dummy3/XM1 1.0 ds
-    dummy1/XM2 14.84 ds  XMR2 1.0 ds  dummy2/XM2 1.0 ds  XM2 1.0 sd  XRfb 2.5 ds  XR1 3.26 ds
-    XCc1 26 ds  XRsh2 2.85 ds  XMsw2 2 ds  XM3 2 sd  XM4 2 ds  XRf 2 ds  XRsh 2 ds  XCsh1 2 ds
-    XCsh2 1 ds  XMsw 2 ds  XRg5 3 ds  XM5 2 ds  XM6 2 ds  XMi2 12 ds  XMi1 3 ds  XMpu 3 ds
-    XRout 20 ds
+    dummy1/XM2 14.84 ds  XMR2 1.0 ds  dummy2/XM2 1.0 ds  XM2 1.0 sd  XR1 2.5 ds  XRfb 2 ds
+    XRby 2 ds  XMby 2 ds  XMld 2 sd  XRld 2 ds  XCc1 1.5 ds  XM3 16.35 sd  XM4 2 ds  XRf 2 ds
+    XRsh 2 ds  XMsw 2 ds  XRg5 14.3 ds  XRst 2 ds  XM5 2 ds  XM6 2 ds  XMi4 12 ds  XMi2 3 ds
+    XMi1 3 ds  XMi3 3 ds  XMpu 3 ds  XRout 7.78 ds
 }
 set bias_n {
     dummy1/XMN0 0 ds  XMN0/1 1.2 ds  XMN2/1 1.2 ds  XMN2/2 1.2 ds  XMN0/2 1.2 ds  XMN0/3 1.2 ds
@@ -419,7 +425,11 @@ proc tie_xs {a z ys} {
         for {set x $start} {($x - $a) * ($z - $x) > 0} {set x [expr {$x + $dir * 0.35}]} {
             set free 1
             foreach t $taken {if {abs($t - $x) < 1.0} {set free 0; break}}
-            if {$free} {lappend out $x; break}
+            if {$free} {
+                # on a short strip both searches can end side by side: one drop is then enough
+                if {![llength $out] || abs([lindex $out 0] - $x) >= 1.0} {lappend out $x}
+                break
+            }
         }
     }
     if {![llength $out]} {error "no room to tie the strip from $a to $z"}
@@ -611,7 +621,9 @@ foreach name {XC1 XC5} {
 caps XCin [expr {([colx 0] + [colx 1]) / 2.0}] [expr {([rowc U] + [rowc M]) / 2.0}] 2 2 33.0
 caps XCcas [colx 2] [rowc U] 1 1
 caps XCfb [colx 3] [rowc U] 1 1
-caps XCsh3 [colx 5] [rowc U] 1 1
+# Csh1 under Rsh and Msw, its top edge at the slot's so that both drops stay short; clear of
+# Cc2 and of vb2's riser
+caps XCsh1 [expr {[colx 6] + 4.5}] [expr {[rowc U] + 4.0}] 1 1
 caps XCc2 [colx 7] [rowc U] 1 1
 caps XCout [expr {([colx 9] + [colx 10]) / 2.0}] [expr {([rowc U] + [rowc M]) / 2.0}] 2 2 33.0
 
@@ -768,16 +780,15 @@ proc pin {net x y0 y1 {w 0.6}} {
 }
 
 # vg1: M1's gate and the top plates of Cex, Cin and Cfb, on A, wider from Cex to M1's gate; R1
-# straight down onto Cfb's top plate under it
+# straight down onto Cfb's top plate under it, where A lands too
 m4to XM1.g $A
 lassign [plate XCex 0 0 top s 0 0] x y
 wire m4 0.8 $x $y $x $A [tx XM1.g] $A
-lassign [plate XCfb 0 0 top n -12 0] xf yf
+lassign [plate XCfb 0 0 top n [expr {[tx XR1.a] - [colx 3]}] 0] xf yf
 wire m4 0.4 [tx XM1.g] $A $xf $A $xf $yf
 lassign [plate XCin 0 1 top n -8 0] x y
 wire m4 0.4 $x $y $x $A
-lassign [plate XCfb 0 0 top n [expr {[tx XR1.a] - [colx 3]}] 0] x y
-m4to XR1.a $y
+m4to XR1.a $yf
 
 # nr1: MR1's gate, MR2's drain and R1 on D, and down to its bar between Cin and Ccas
 foreach t {XMR1.g XMR2.d XR1.b} {m3at $t $D}
@@ -811,17 +822,28 @@ box values ${x_rfpin}um [expr {$y_top - 1.0}]um [expr {$x_rfpin + 1.6}]um ${y_to
 label vssrf n metal5
 port make
 
-# fb1: Rfb to the bottom plate of Cfb, on A
-m4to XRfb.a $A
-lassign [plate XCfb 0 0 bottom n -6 0] x y
-wire m4 0.4 [tx XRfb.a] $A $x $A $x $y
+# fb1: Rfb's far end and Rby's near end joined on metal2, on A to the corner of Cfb's bottom plate
+rect m2 [expr {[tx XRfb.b] - 0.3}] [expr {[ty XRfb.b] - 0.25}] [expr {[tx XRby.a] + 0.3}] [expr {[ty XRby.a] + 0.25}]
+m4to XRfb.b $A
+lassign [plate XCfb 0 0 bottom n 14 0] x y
+wire m4 0.4 [tx XRfb.b] $A $x $A $x $y
 
-# ld: M2's drain, Rfb and the bottom plate of Cc1, on Metal5; its pin over M2
+# sb1: Rby's far end to Mby's drain, and sl1: Mld's drain to Rld, each a metal2 link beside the
+# device, clear of its source bar and gate
+foreach {r m} {XRby.b XMby.d XRld.a XMld.d} {
+    rect m2 [expr {min([tx $r], [tx $m]) - 0.2}] [expr {[ty $r] - 0.25}] [expr {max([tx $r], [tx $m]) + 0.2}] [expr {[ty $r] + 0.25}]
+    wire m2 0.4 [tx $m] [ty $r] [tx $m] [ty $m]
+}
+
+# ld: M2's drain, the bottom plate of Cc1, Rfb, Mby's source and Rld on Metal5, each of the three
+# straight up to it; its pin over M2
 up {*}[xy XM2.d] 2 5
-up {*}[xy XRfb.b] 2 5
 lassign $capu(XCc1,0,0) xc yc
 wire m5 0.8 [tx XM2.d] [ty XM2.d] [expr {$xc - 6.0}] [ty XM2.d]
-wire m5 0.6 [tx XRfb.b] [ty XRfb.b] [tx XRfb.b] [ty XM2.d]
+foreach t {XRfb.a XMby.s XRld.b} {
+    up {*}[xy $t] 2 5
+    wire m5 0.6 [tx $t] [ty $t] [tx $t] [ty XM2.d]
+}
 pin ld [tx XM2.d] [ty XM2.d] $y_top
 
 # M1's and M2's inductor pins
@@ -835,30 +857,22 @@ wire m5 1.2 [expr {$x + $width_of(XCex) / 2.0 + 0.6}] [ty XM1.s] [tx XM1.s] [ty 
 up {*}[xy XM2.s] 2 5
 pin lm_s [tx XM2.s] [ty XM2.s] $y_top
 
-# in2: the top plate of Cc1, Rsh2 and M3's gate on C; its pin is Cc1's top plate, up to the edge
+# in2: the top plate of Cc1 and M3's gate on C; its pin is Cc1's top plate, up to the edge
 lassign [plate XCc1 0 0 top s 0 0] x y
 wire m4 0.4 $x $y $x $C
 cut via3 $x $C
-foreach t {XRsh2.a XM3.g} {m3at $t $C}
+m3at XM3.g $C
 wire m3 0.4 $x $C [tx XM3.g] $C
 wire m6 2.0 $xc [expr {$yc + 5.0}] $xc [expr {$y_top - 1.0}]
 box values [expr {$xc - 1.0}]um [expr {$y_top - 1.0}]um [expr {$xc + 1.0}]um ${y_top}um
 label in2 n metal6
 port make
 
-# sh3: Rsh2 to the top plate of Csh3 on B; sh4: Msw2's drain to its bottom plate on A
-m4to XRsh2.b $B
-lassign [plate XCsh3 0 0 top n [expr {[tx XRsh2.b] - [colx 5]}] 0] x y
-wire m4 0.4 [tx XRsh2.b] $B $x $B $x $y
-m4to XMsw2.d $A
-lassign [plate XCsh3 0 0 bottom n 8 0] x y
-wire m4 0.4 [tx XMsw2.d] $A $x $A $x $y
-
-# vb2: from its bar up on Metal5 beside Csh3, over to M4's gate
-set x_vb2 [expr {[colx 5] + 16.5}]
+# vb2: from its bar straight up on Metal5 to M4's gate, through row U left of Csh1
+set x_vb2 [tx XM4.g]
 cut via4 $x_vb2 $bar(vb2) 0.8
 reach vb2 $x_vb2
-wire m5 0.6 $x_vb2 $bar(vb2) $x_vb2 [ty XM4.g] [tx XM4.g] [ty XM4.g]
+wire m5 0.6 $x_vb2 $bar(vb2) $x_vb2 [ty XM4.g]
 up {*}[xy XM4.g] 2 5
 
 # out2: M3's and M4's drains, Rf and Rsh over the devices, then down to the bottom plate of Cc2
@@ -870,31 +884,38 @@ wire m4 0.4 [tx XM3.d] $over $x $over $x $y
 up {*}[xy XRf.b] 2 5
 pin fb [tx XRf.b] [ty XRf.b] $y_top
 
-# sh1: Rsh to the top plates of Csh1 and Csh2 on TopMetal1; sh2: their bottom plates to Msw's drain
+# sh1: Rsh straight down onto the top plate of Csh1 under it; sh2: Msw's drain straight down onto
+# its bottom plate
 lassign $capu(XCsh1,0,0) x1 y1
-lassign $capu(XCsh2,0,0) x2 y2
-set h [expr {$width_of(XCsh1) / 2.0 + 0.6}]
-rect m5 [expr {$x1 + $h - 0.5}] [expr {$y1 - 2.0}] [expr {$x2 - $h + 0.5}] [expr {$y1 + 2.0}]
-rect m6 [expr {$x1 + 2.0}] [expr {$y1 - 1.0}] [expr {$x2 - 2.0}] [expr {$y1 + 1.0}]
-up {*}[xy XRsh.b] 2 6
-wire m6 1.8 [tx XRsh.b] [ty XRsh.b] [expr {$x1 - 1.0}] [ty XRsh.b]
-up {*}[xy XMsw.d] 2 5
-wire m5 0.8 [expr {$x2 + $h - 0.6}] [expr {$y2 + 2.0}] [tx XMsw.d] [expr {$y2 + 2.0}] [tx XMsw.d] [ty XMsw.d]
+lassign [plate XCsh1 0 0 top n [expr {[tx XRsh.b] - $x1}] 0] x y
+m4to XRsh.b $y
+lassign [plate XCsh1 0 0 bottom n [expr {[tx XMsw.d] - $x1}] 0] x y
+m4to XMsw.d $y
 
-# rangeb on D: the inverter's output to both switches' gates
-foreach t {XMsw2.g XMsw.g XMi2.d XMi1.d} {m3at $t $D}
-wire m3 0.4 [tx XMsw2.g] $D [tx XMi1.d] $D
+# rangeb on D: the first inverter's output to Msw's gate and the second inverter's gates
+foreach t {XMsw.g XMi4.g XMi2.d XMi1.d XMi3.g} {m3at $t $D}
+wire m3 0.4 [tx XMsw.g] $D [tx XMi3.g] $D
+# rangeq: the second inverter's output to Mld's and Mby's gates; static, so on Metal4 along the top
+# edge above the vdd bus, away from the RF nets, and down onto Mld's gate; Mby's gate joins it on C
+set y_rq [expr {$y_top - 0.4}]
+foreach t {XMi4.d XMi3.d} {m4to $t $y_rq}
+m4to XMld.g $y_rq
+wire m4 0.4 [tx XMld.g] $y_rq [tx XMi3.d] $y_rq
+foreach t {XMby.g XMld.g} {m3at $t $C}
+wire m3 0.4 [tx XMby.g] $C [tx XMld.g] $C
 # range on C: the inverter's gates and the pull-up, and its pin
 foreach t {XMi2.g XMi1.g XMpu.d} {m3at $t $C}
 wire m3 0.4 [tx XMi2.g] $C [tx XMpu.d] $C
 up {*}[xy XMpu.d] 4 5
 pin range [tx XMpu.d] [ty XMpu.d] $y_top
 
-# g5: the top plate of Cc2, Rg5 and M5's gate, on B
+# g5: the top plate of Cc2 to Rg5's near end on B, and on metal2 to Rst; g5m: Rst's far end on
+# metal2 into M5's gate bar, under its source bar
 m4to XRg5.b $B
-m4to XM5.g $B
 lassign [plate XCc2 0 0 top n 12 0] x y
-wire m4 0.4 $x $y $x $B [tx XM5.g] $B
+wire m4 0.4 $x $y $x $B [tx XRg5.b] $B
+rect m2 [expr {[tx XRg5.b] - 0.3}] [expr {[ty XRg5.b] - 0.25}] [expr {[tx XRst.a] + 0.3}] [expr {[ty XRg5.b] + 0.25}]
+rect m2 [expr {[tx XRst.b] - 0.3}] [expr {[ty XM5.g] - 0.2}] [lindex $T(XM5.g) 3] [expr {[ty XM5.g] + 0.25}]
 
 # vg3: up from its bar on Metal5 beside Cc2, over to Rg5's far end
 set x_vg3 [expr {[colx 7] + 16.5}]

@@ -5,8 +5,8 @@
 * decoupling, so that stage 1 is referred to its own ground and not to the output's return.
 .subckt jonra_core vdd vss vssrf iref range rfin ls lm_d lm_s ld in2 fb rfout
 xbias vdd vss iref vg1 vcas vb2 vb3 vg3 jonra_bias
-xs1 vdd vss rfin vg1 vcas ls lm_d lm_s ld in2 vssrf jonra_stage1
-xs2 vdd vss in2 fb out2 vb2 range jonra_stage2
+xs1 vdd vss rfin vg1 vcas ls lm_d lm_s ld in2 vssrf rangeq jonra_stage1
+xs2 vdd vss in2 fb out2 vb2 range rangeq jonra_stage2
 xbuf vdd vss out2 rfout vb3 vg3 jonra_buffer
 
 * decap, 45.5 pF in 34 30 um units, all through the 4 ohm damping resistor: Ld returns through it.

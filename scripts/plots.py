@@ -17,6 +17,8 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 TEMPERATURE_C = {"tt": 27, "ss_hot": 125, "ss_cold": -40, "ff_cold": -40}
 CORNER_COLORS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 BAND = (3.1, 4.8)
+STEP_LIMITS_DB = (10, 14)
+DELAY_LIMIT_PS = 50
 TONE_HZ = 4e9
 RLOAD = 50.0
 COMPRESSION_HEADER = ["pin_dbm", "pout_hg_dbm", "pout_lg_dbm"]
@@ -26,8 +28,9 @@ def run_folder(runs, bench, corner):
     return os.path.join(runs, f"{bench}_{corner}", "spec", bench, corner)
 
 
-def s_parameters(runs, corner, mode):
-    table = measure.read_table(run_folder(runs, "sp", corner), f"sp_{mode}.dat")
+# the wide sweep, or with suffix "_band" the fine in-band one
+def s_parameters(runs, corner, mode, suffix=""):
+    table = measure.read_table(run_folder(runs, "sp", corner), f"sp_{mode}{suffix}.dat")
     freq = measure.scale(table, "frequency") / 1e9
     names = ["S_1_1", "S_2_1", "S_1_2", "S_2_2"]
     return freq, {name: measure.vector(table, name, complex_values=True) for name in names}
@@ -63,6 +66,96 @@ def plot_s_parameters(runs, path):
     axis.legend(fontsize=7, ncol=2, loc="lower right")
     axis.set_title("JONRA S-parameters, extracted core (signoff sim: sp bench at tt, ss_hot, ff_cold)",
                    fontsize=9)
+    save(figure, path)
+
+
+# |S21| of both ranges, and the step between them against its 10 to 14 dB limits
+def plot_band(runs, path):
+    figure, (gain_axis, step_axis) = plt.subplots(2, 1, figsize=(6.4, 5.4), sharex=True,
+                                                  gridspec_kw={"height_ratios": [3, 2]})
+    steps = []
+    shown = []
+    for corner in CORNERS:
+        color = CORNER_COLORS[corner]
+        gains = {}
+        for mode, style in [("hg", "-"), ("lg", "--")]:
+            freq, s = s_parameters(runs, corner, mode)
+            gains[mode] = measure.db(s["S_2_1"])
+            shown.append(gains[mode][(freq >= 2) & (freq <= 6)])
+            gain_axis.plot(freq, gains[mode], style, color=color, label=f"{mode.upper()} {corner}")
+        step = gains["hg"] - gains["lg"]
+        inside = (freq >= BAND[0] - 1e-3) & (freq <= BAND[1] + 1e-3)
+        steps.append(step[inside])
+        step_axis.plot(freq, step, color=color, label=corner)
+    for axis in (gain_axis, step_axis):
+        shade_band(axis)
+        axis.grid(alpha=0.3)
+    for limit in STEP_LIMITS_DB:
+        step_axis.axhline(limit, color="k", linewidth=0.8)
+    steps = np.concatenate(steps)
+    shown = np.concatenate(shown)
+    gain_axis.set_xlim(2, 6)
+    gain_axis.set_ylim(5 * np.floor(np.min(shown) / 5) - 10, 5 * np.ceil(np.max(shown) / 5))
+    gain_axis.set_ylabel("|S21| (dB)")
+    gain_axis.legend(fontsize=7, ncol=4, loc="lower center")
+    step_axis.set_ylim(min(8, np.floor(np.min(steps)) - 1), max(16, np.ceil(np.max(steps)) + 1))
+    step_axis.set_xlabel("frequency (GHz)")
+    step_axis.set_ylabel("step HG less LG (dB)")
+    step_axis.legend(fontsize=7, ncol=4, loc="lower center",
+                     title=f"in band {np.min(steps):.1f} to {np.max(steps):.1f} dB", title_fontsize=7)
+    gain_axis.set_title("S21 of both ranges and the step, extracted core "
+                        "(signoff sim: sp bench, four corners)", fontsize=9)
+    save(figure, path)
+
+
+def mark_channels(axis):
+    for _, centre in measure.CHANNEL_HZ:
+        axis.axvline(centre / 1e9, color="0.4", linewidth=0.8, linestyle=":")
+        for edge in (centre - measure.CHANNEL_HALF_HZ, centre + measure.CHANNEL_HALF_HZ):
+            axis.axvline(edge / 1e9, color="0.75", linewidth=0.8)
+
+
+# group delay on the fine in-band sweep, as the sp measurement takes it
+def plot_group_delay(runs, path):
+    figure, (delay_axis, diff_axis) = plt.subplots(2, 1, figsize=(6.4, 5.4), sharex=True,
+                                                   gridspec_kw={"height_ratios": [3, 2]})
+    widest = 0.0
+    diffs = []
+    shown = []
+    for corner in CORNERS:
+        color = CORNER_COLORS[corner]
+        delays = {}
+        for mode, style in [("hg", "-"), ("lg", "--")]:
+            freq, s = s_parameters(runs, corner, mode, "_band")
+            table_path = os.path.join(run_folder(runs, "sp", corner), f"sp_{mode}_band.dat")
+            delays[mode] = 1e12 * measure.group_delay(1e9 * freq, s["S_2_1"], table_path)
+            shown.append(delays[mode])
+            delay_axis.plot(freq, delays[mode], style, color=color, label=f"{mode.upper()} {corner}")
+        diff = delays["hg"] - delays["lg"]
+        diffs.append(diff)
+        diff_axis.plot(freq, diff, color=color, label=corner)
+        centres = [measure.point(1e9 * freq, centre, table_path) for _, centre in measure.CHANNEL_HZ]
+        diff_axis.plot(freq[centres], diff[centres], "o", color=color, markersize=4)
+        widest = max(widest, np.max(np.abs(diff[centres])))
+    for axis in (delay_axis, diff_axis):
+        mark_channels(axis)
+        axis.grid(alpha=0.3)
+    for limit in (-DELAY_LIMIT_PS, DELAY_LIMIT_PS):
+        diff_axis.axhline(limit, color="k", linewidth=0.8)
+    # room above the curves for the legend
+    low, high = np.min(shown), np.max(shown)
+    delay_axis.set_ylim(low - 0.05 * (high - low), high + 0.35 * (high - low))
+    delay_axis.set_xlim(freq[0], freq[-1])
+    delay_axis.set_ylabel("group delay (ps)")
+    delay_axis.legend(fontsize=7, ncol=4, loc="upper center")
+    reach = max(1.5 * DELAY_LIMIT_PS, 10 * np.ceil(np.max(np.abs(diffs)) / 10) + 10)
+    diff_axis.set_ylim(-reach, reach)
+    diff_axis.set_xlabel("frequency (GHz); channels 3494.4, 3993.6, 4492.8 MHz, 499.2 MHz wide")
+    diff_axis.set_ylabel("HG less LG (ps)")
+    diff_axis.legend(fontsize=7, ncol=2, loc="lower right",
+                     title=f"at the centres (dots) at most {widest:.1f} ps", title_fontsize=7)
+    delay_axis.set_title("Group delay of both ranges, extracted core "
+                         "(signoff sim: sp bench, four corners)", fontsize=9)
     save(figure, path)
 
 
@@ -210,6 +303,10 @@ def main():
 
     print("plots: s_parameters")
     plot_s_parameters(options.runs, os.path.join(options.out, "s_parameters.png"))
+    print("plots: band")
+    plot_band(options.runs, os.path.join(options.out, "band.png"))
+    print("plots: group_delay")
+    plot_group_delay(options.runs, os.path.join(options.out, "group_delay.png"))
     print("plots: noise_figure")
     plot_noise_figure(options.runs, os.path.join(options.out, "noise_figure.png"))
     print("plots: stability")

@@ -34,7 +34,7 @@ bare=$(rerun bare 1)
 farads=$(awk '/^C/ {s += $4} END {printf "%.3f", s * 1e12}' "$base/cells.spice")
 
 echo "net               wiring pF   S21 lost dB (that net's wiring alone deleted)"
-for net in vg1 ls lm_d lm_s ld in2 out2 fb xs1_fb1 xs2_sh1 xs2_sh2 xs2_sh3 xs2_sh4 xbuf_g5 xbuf_s5 rfin rfout; do
+for net in vg1 ls lm_d lm_s ld in2 out2 fb xs1_fb1 xs1_sb1 xs1_sl1 xs2_sh1 xs2_sh2 xbuf_g5 xbuf_g5m xbuf_s5 rfin rfout; do
     pf=$(awk -v n="$net" '/^C/ && ($2 == n || $3 == n) {s += $4} END {printf "%.4f", s * 1e12}' "$base/cells.spice")
     s21=$(rerun "net_$net" "\$2 == \"$net\" || \$3 == \"$net\"")
     [ -n "$s21" ] || { echo "wiring-loss: no figure with $net's wiring deleted" >&2; exit 1; }

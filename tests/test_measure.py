@@ -16,6 +16,11 @@ CASES = ROOT / "tests" / "cases"
 BOLTZMANN = 1.380649e-23
 PAD_DB = 20 * math.log10(2)
 SP_FREQ = np.arange(2, 401) * 0.05e9
+# the bench's fine in-band sweep, and the channels' centres on it
+BAND_FREQ = 2995.2e6 + 7.8e6 * np.arange(257)
+CHANNELS = {"3g5": 3494.4e6, "4g": 3993.6e6, "4g5": 4492.8e6}
+COARSE_SWEEP = "sp lin 399 0.1g 20g 0"
+FINE_SWEEP = "sp lin 257 2995.2meg 4992meg 0"
 
 
 # helpers
@@ -51,6 +56,20 @@ def ngspice(deck, directory, kit=False):
                          text=True, env=env, timeout=60)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return run.stdout
+
+
+# An S-parameter deck of one sweep, run as it is and again on the fine in-band sweep, so each
+# table it writes, sp_hg.dat or sp_lg.dat, comes with its sp_hg_band.dat or sp_lg_band.dat
+def ngspice_sp(deck, directory):
+    ngspice(deck, directory)
+    text = (CASES / deck).read_text()
+    assert COARSE_SWEEP in text, f"{deck} has no '{COARSE_SWEEP}'"
+    fine = text.replace(COARSE_SWEEP, FINE_SWEEP)
+    fine = fine.replace("sp_hg.dat", "sp_hg_band.dat").replace("sp_lg.dat", "sp_lg_band.dat")
+    (directory / f"band_{deck}").write_text(fine)
+    run = subprocess.run(["ngspice", "-b", f"band_{deck}"], cwd=directory, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
 
 
 def write_wrdata(path, scale_name, scale, vectors):
@@ -113,9 +132,18 @@ def sp_sweep(freq, rising):
     return {"S_1_1": s11, "S_2_1": s21, "S_1_2": s12, "S_2_2": s22}
 
 
+def write_band(directory, mode, rising=True, freq=BAND_FREQ, s21=None, drop=()):
+    sweep = sp_sweep(freq, rising)
+    if s21 is not None:
+        sweep["S_2_1"] = s21
+    write_wrdata(directory / f"sp_{mode}_band.dat", "frequency", freq,
+                 [(name, values) for name, values in sweep.items() if name not in drop])
+
+
 def write_sp(directory, mode, rising, freq=SP_FREQ):
     sweep = sp_sweep(freq, rising)
     write_wrdata(directory / f"sp_{mode}.dat", "frequency", freq, list(sweep.items()))
+    write_band(directory, mode, rising)
     return sweep
 
 
@@ -162,8 +190,8 @@ def two_crossing_gain(freq, first_phase, second_phase):
 # S-parameters on ngspice
 
 def test_sp_thru_and_pad(tmp_path):
-    ngspice("sp_thru.cir", tmp_path)
-    ngspice("sp_pad.cir", tmp_path)
+    ngspice_sp("sp_thru.cir", tmp_path)
+    ngspice_sp("sp_pad.cir", tmp_path)
     got = figures(tmp_path, "sp")
     print(got)
     assert got["s21_hg_min_db"] == pytest.approx(0, abs=0.01)
@@ -182,6 +210,7 @@ def test_sp_thru_and_pad(tmp_path):
 
     # read the pad as high gain too
     shutil.copy(tmp_path / "sp_lg.dat", tmp_path / "sp_hg.dat")
+    shutil.copy(tmp_path / "sp_lg_band.dat", tmp_path / "sp_hg_band.dat")
     got = figures(tmp_path, "sp")
     print(got)
     assert got["s21_hg_min_db"] == pytest.approx(-PAD_DB, abs=0.01)
@@ -192,8 +221,8 @@ def test_sp_thru_and_pad(tmp_path):
 
 
 def test_sp_series_resistor(tmp_path):
-    ngspice("sp_series.cir", tmp_path)
-    ngspice("sp_pad.cir", tmp_path)
+    ngspice_sp("sp_series.cir", tmp_path)
+    ngspice_sp("sp_pad.cir", tmp_path)
     got = figures(tmp_path, "sp")
     print(got)
 
@@ -211,22 +240,55 @@ def series_cap_step_db(freq, farad=0.5e-12):
     return 10 * math.log10(1 + (1 / (2 * math.pi * freq * farad * 100)) ** 2)
 
 
-def test_sp_step_across_the_band(tmp_path):
-    ngspice("sp_thru.cir", tmp_path)
-    ngspice("sp_series_cap.cir", tmp_path)
-    got = figures(tmp_path, "sp")
-    print(got)
-    for name, freq in (("step_3g1_db", 3.1e9), ("step_4g_db", 4e9), ("step_4g8_db", 4.8e9)):
-        assert got[name] == pytest.approx(series_cap_step_db(freq), abs=0.01)
+# and S21 = j w tau / (1 + j w tau) with tau = 2 Z0 C: a group delay of tau / (1 + (w tau)^2)
+def series_cap_delay_ps(freq, farad=0.5e-12):
+    tau = 100 * farad
+    return 1e12 * tau / (1 + (2 * np.pi * freq * tau) ** 2)
 
-    # swap the ranges: every step changes sign
-    (tmp_path / "sp_hg.dat").rename(tmp_path / "thru.dat")
-    (tmp_path / "sp_lg.dat").rename(tmp_path / "sp_hg.dat")
-    (tmp_path / "thru.dat").rename(tmp_path / "sp_lg.dat")
+
+STEPS = (("step_3g1_db", 3.1e9), ("step_3g5_db", 3.5e9), ("step_4g_db", 4e9), ("step_4g5_db", 4.5e9),
+         ("step_4g8_db", 4.8e9))
+
+
+def test_sp_step_across_the_band(tmp_path):
+    ngspice_sp("sp_thru.cir", tmp_path)
+    ngspice_sp("sp_series_cap.cir", tmp_path)
     got = figures(tmp_path, "sp")
     print(got)
-    for name, freq in (("step_3g1_db", 3.1e9), ("step_4g_db", 4e9), ("step_4g8_db", 4.8e9)):
+    for name, freq in STEPS:
+        assert got[name] == pytest.approx(series_cap_step_db(freq), abs=0.01)
+    assert got["step_band_max_db"] == pytest.approx(series_cap_step_db(3.1e9), abs=0.01)
+    assert got["step_band_min_db"] == pytest.approx(series_cap_step_db(4.8e9), abs=0.01)
+
+    # the capacitor's loss falls across the band; the thru is flat and without delay
+    ripple = series_cap_step_db(3.1e9) - series_cap_step_db(4.8e9)
+    assert got["ripple_hg_db"] == pytest.approx(0, abs=1e-4)
+    assert got["ripple_lg_db"] == pytest.approx(ripple, abs=0.01)
+    assert got["ripple_excess_db"] == pytest.approx(ripple, abs=0.01)
+    for tag, centre in CHANNELS.items():
+        assert got[f"gd_hg_{tag}_ps"] == pytest.approx(0, abs=0.01)
+        assert got[f"gd_lg_{tag}_ps"] == pytest.approx(series_cap_delay_ps(centre), abs=0.01)
+    widest = series_cap_delay_ps(CHANNELS["3g5"])
+    assert got["gd_diff_max_ps"] == pytest.approx(widest, abs=0.01)
+    assert got["gd_diff_signed_ps"] == pytest.approx(-widest, abs=0.01)
+    spread = max(series_cap_delay_ps(centre - 249.6e6) - series_cap_delay_ps(centre + 249.6e6)
+                 for centre in CHANNELS.values())
+    assert got["gd_var_hg_ps"] == pytest.approx(0, abs=0.01)
+    assert got["gd_var_lg_ps"] == pytest.approx(spread, abs=0.01)
+
+    # swap the ranges: every step and difference changes sign
+    for suffix in ("", "_band"):
+        (tmp_path / f"sp_hg{suffix}.dat").rename(tmp_path / "thru.dat")
+        (tmp_path / f"sp_lg{suffix}.dat").rename(tmp_path / f"sp_hg{suffix}.dat")
+        (tmp_path / "thru.dat").rename(tmp_path / f"sp_lg{suffix}.dat")
+    got = figures(tmp_path, "sp")
+    print(got)
+    for name, freq in STEPS:
         assert got[name] == pytest.approx(-series_cap_step_db(freq), abs=0.01)
+    assert got["ripple_excess_db"] == pytest.approx(-ripple, abs=0.01)
+    assert got["gd_diff_max_ps"] == pytest.approx(widest, abs=0.01)
+    assert got["gd_diff_signed_ps"] == pytest.approx(widest, abs=0.01)
+    assert got["gd_var_hg_ps"] == pytest.approx(spread, abs=0.01)
 
 
 @pytest.mark.parametrize("hg_rising", [True, False], ids=["hg rising", "hg falling"])
@@ -248,10 +310,23 @@ def test_sp_worst_at_either_end(tmp_path, hg_rising):
         if mode == "hg":
             assert got["s21_hg_min_db"] == pytest.approx(db(sweep["S_2_1"][least_end]), abs=1e-4)
             assert got["s22_hg_max_db"] == pytest.approx(db(sweep["S_2_2"][most_end]), abs=1e-4)
-    for name, index in (("step_3g1_db", low), ("step_4g_db", at_4g), ("step_4g8_db", high)):
-        step = db(sweeps["hg"]["S_2_1"][index]) - db(sweeps["lg"]["S_2_1"][index])
-        assert got[name] == pytest.approx(step, abs=1e-4)
+    steps = []
+    for name, freq in STEPS:
+        index = np.flatnonzero(np.isclose(SP_FREQ, freq))[0]
+        steps.append(db(sweeps["hg"]["S_2_1"][index]) - db(sweeps["lg"]["S_2_1"][index]))
+        assert got[name] == pytest.approx(steps[-1], abs=1e-4)
+    assert got["step_band_min_db"] == pytest.approx(min(steps), abs=1e-4)
+    assert got["step_band_max_db"] == pytest.approx(max(steps), abs=1e-4)
     assert got["s21_lg_4g_db"] == pytest.approx(db(sweeps["lg"]["S_2_1"][at_4g]), abs=1e-4)
+
+    # S21 rises or falls by the same dB over the band in either range; its phase lags f / 3 GHz
+    ripple = abs(db(sweeps["hg"]["S_2_1"][high]) - db(sweeps["hg"]["S_2_1"][low]))
+    assert got["ripple_hg_db"] == pytest.approx(ripple, abs=1e-4)
+    assert got["ripple_lg_db"] == pytest.approx(ripple, abs=1e-4)
+    assert got["ripple_excess_db"] == pytest.approx(0, abs=1e-4)
+    for mode in ("hg", "lg"):
+        for tag in CHANNELS:
+            assert got[f"gd_{mode}_{tag}_ps"] == pytest.approx(1e12 / (2 * np.pi * 3e9), abs=1e-3)
 
 
 # K dips where the reverse gain peaks: S12 = 0.01 plus a Gaussian bump of the given height at each
@@ -266,6 +341,8 @@ def k_dip_sweep(dips, freq=SP_FREQ):
 def write_k_dips(directory, mode, dips):
     sweep = k_dip_sweep(dips)
     write_wrdata(directory / f"sp_{mode}.dat", "frequency", SP_FREQ, list(sweep.items()))
+    write_wrdata(directory / f"sp_{mode}_band.dat", "frequency", BAND_FREQ,
+                 list(k_dip_sweep(dips, BAND_FREQ).items()))
     return rollett(*(sweep[name] for name in ("S_1_1", "S_1_2", "S_2_1", "S_2_2")))[0]
 
 
@@ -297,12 +374,15 @@ def band_grid(step_ghz, first, last):
 
 
 @pytest.mark.parametrize("freq, reason", [
-    (band_grid(0.085, -35, 199), "1 MHz of 4 GHz"),
+    (SP_FREQ[~np.isclose(SP_FREQ, 4e9)], "1 MHz of 4 GHz"),
+    (SP_FREQ[~np.isclose(SP_FREQ, 3.5e9)], "1 MHz of 3.5 GHz"),
+    (SP_FREQ[~np.isclose(SP_FREQ, 4.5e9)], "1 MHz of 4.5 GHz"),
     (band_grid(0.17, -17, 99), "coarser than 10 points"),
     (np.arange(2, 401) * 0.05e9 + 0.02e9, "not sampled at both ends"),
     (np.arange(2, 361) * 0.05e9, "does not reach"),
     (np.arange(4, 401) * 0.05e9, "does not reach"),
-], ids=["no 4 GHz point", "coarse band", "band ends missed", "ends at 18 GHz", "starts at 0.2 GHz"])
+], ids=["no 4 GHz point", "no 3.5 GHz point", "no 4.5 GHz point", "coarse band", "band ends missed",
+        "ends at 18 GHz", "starts at 0.2 GHz"])
 def test_sp_short_sweep_fails(tmp_path, freq, reason):
     write_sp(tmp_path, "hg", True, freq)
     write_sp(tmp_path, "lg", True)
@@ -332,8 +412,8 @@ def series_lc_db(freq, henry=10e-9, farad=0.5e-12):
 # peaks at 0.95 GHz (-9.34 dB, +1.18), 1.7 at 2.15 (-0.07 dB, -8.08), 2.4 at 2.40 (-0.14 dB, -8.01),
 # 5.1 at 5.15 (-8.95 dB, +0.80). The last two peak on their low edge, so a lost edge shows by 0.1 dB.
 def test_sp_blocker_rejection(tmp_path):
-    ngspice("sp_blocker_lc.cir", tmp_path)
-    ngspice("sp_pad.cir", tmp_path)
+    ngspice_sp("sp_blocker_lc.cir", tmp_path)
+    ngspice_sp("sp_pad.cir", tmp_path)
     got = figures(tmp_path, "sp")
     print(got)
     gain = series_lc_db(SP_FREQ)
@@ -349,7 +429,7 @@ def test_sp_blocker_rejection(tmp_path):
 
 # series RLC: the peak is 100 / (100 + R) at resonance, 7.5 GHz in high gain and 1.5 GHz in low
 def test_sp_reverse_peak_rlc(tmp_path):
-    ngspice("sp_reverse_rlc.cir", tmp_path)
+    ngspice_sp("sp_reverse_rlc.cir", tmp_path)
     got = figures(tmp_path, "sp")
     print(got)
     assert got["s12_hg_max_db"] == pytest.approx(20 * math.log10(0.8), abs=1e-3)
@@ -388,6 +468,127 @@ def test_sp_blocker_coarse_fails(tmp_path):
     print(run.stderr.strip())
     assert run.returncode != 0 and run.stdout == ""
     assert "5.15 to 5.85 GHz blocker band is sampled coarser" in run.stderr
+
+
+# group delay
+
+# 100 ps of line in high gain and 160 ps in low gain, on the bench's sweeps
+def test_sp_pure_delay(tmp_path):
+    ngspice("sp_delay.cir", tmp_path)
+    got = figures(tmp_path, "sp")
+    print(got)
+    for tag in CHANNELS:
+        assert got[f"gd_hg_{tag}_ps"] == pytest.approx(100, abs=0.01)
+        assert got[f"gd_lg_{tag}_ps"] == pytest.approx(160, abs=0.01)
+    assert got["gd_diff_max_ps"] == pytest.approx(60, abs=0.01)
+    assert got["gd_diff_signed_ps"] == pytest.approx(-60, abs=0.01)
+    for name in ("gd_var_hg_ps", "gd_var_lg_ps", "step_band_min_db", "step_band_max_db",
+                 "ripple_hg_db", "ripple_lg_db"):
+        assert got[name] == pytest.approx(0, abs=0.01)
+
+    # the longer line in high gain: the difference changes sign
+    for suffix in ("", "_band"):
+        (tmp_path / f"sp_hg{suffix}.dat").rename(tmp_path / "short.dat")
+        (tmp_path / f"sp_lg{suffix}.dat").rename(tmp_path / f"sp_hg{suffix}.dat")
+        (tmp_path / "short.dat").rename(tmp_path / f"sp_lg{suffix}.dat")
+    got = figures(tmp_path, "sp")
+    assert got["gd_hg_4g_ps"] == pytest.approx(160, abs=0.01)
+    assert got["gd_diff_signed_ps"] == pytest.approx(60, abs=0.01)
+
+
+# S21 = exp(+j w 80 ps) leads: -80 ps, against +20 ps in low gain
+def test_sp_advancing_phase_reads_negative(tmp_path):
+    write_sp(tmp_path, "hg", True)
+    write_sp(tmp_path, "lg", False)
+    omega = 2 * np.pi * BAND_FREQ
+    write_band(tmp_path, "hg", s21=3 * np.exp(1j * omega * 80e-12))
+    write_band(tmp_path, "lg", s21=0.5 * np.exp(-1j * omega * 20e-12))
+    got = figures(tmp_path, "sp")
+    print(got)
+    for tag in CHANNELS:
+        assert got[f"gd_hg_{tag}_ps"] == pytest.approx(-80, abs=1e-3)
+        assert got[f"gd_lg_{tag}_ps"] == pytest.approx(20, abs=1e-3)
+    assert got["gd_diff_max_ps"] == pytest.approx(100, abs=1e-3)
+    assert got["gd_diff_signed_ps"] == pytest.approx(-100, abs=1e-3)
+
+
+# High gain's delay rises 40 ps per channel width, 60, 100 and 140 ps at the centres, over a flat
+# low gain: the difference is widest at one end, with that end's sign, and the spread is 40 ps.
+@pytest.mark.parametrize("lg_ps, widest", [(90, 50), (110, -50)],
+                         ids=["widest at 4.5 GHz", "widest at 3.5 GHz"])
+def test_sp_delay_difference_at_its_widest(tmp_path, lg_ps, widest):
+    write_sp(tmp_path, "hg", True)
+    write_sp(tmp_path, "lg", True)
+    slope = 40e-12 / 499.2e6
+    offset = BAND_FREQ - CHANNELS["4g"]
+    phase = -2 * np.pi * (100e-12 * BAND_FREQ + slope * offset ** 2 / 2)
+    write_band(tmp_path, "hg", s21=5 * np.exp(1j * phase))
+    write_band(tmp_path, "lg", s21=np.exp(-2j * np.pi * BAND_FREQ * lg_ps * 1e-12))
+    got = figures(tmp_path, "sp")
+    print(got)
+    for tag, expected in (("3g5", 60), ("4g", 100), ("4g5", 140)):
+        assert got[f"gd_hg_{tag}_ps"] == pytest.approx(expected, abs=1e-3)
+    assert got["gd_diff_max_ps"] == pytest.approx(abs(widest), abs=1e-3)
+    assert got["gd_diff_signed_ps"] == pytest.approx(widest, abs=1e-3)
+    assert got["gd_var_hg_ps"] == pytest.approx(40, abs=1e-3)
+    assert got["gd_var_lg_ps"] == pytest.approx(0, abs=1e-3)
+
+
+def thinned(centre):
+    # every other point inside the channel: a 15.6 MHz grid, ends and centre kept
+    inside = np.flatnonzero(within(BAND_FREQ, centre - 249.6e6, centre + 249.6e6))
+    return np.delete(BAND_FREQ, inside[1::2])
+
+
+@pytest.mark.parametrize("mode, freq, reason", [
+    ("hg", thinned(3494.4e6), "the 3494.4 MHz channel (3244.8 to 3744 MHz) has a gap over 10 MHz"),
+    ("lg", thinned(3993.6e6), "the 3993.6 MHz channel (3744 to 4243.2 MHz) has a gap over 10 MHz"),
+    ("hg", thinned(4492.8e6), "the 4492.8 MHz channel (4243.2 to 4742.4 MHz) has a gap over 10 MHz"),
+    ("hg", 2995.2e6 + 20e6 * np.arange(100), "the 3494.4 MHz channel (3244.8 to 3744 MHz) is not sampled"),
+    ("lg", BAND_FREQ[BAND_FREQ < 4.7e9], "the 4492.8 MHz channel (4243.2 to 4742.4 MHz) is not sampled"),
+    ("hg", 3244.8e6 + 249.6e6 * np.arange(7), "3 samples in the 3494.4 MHz channel"),
+    ("lg", 3244.8e6 + 499.2e6 / 63 * np.arange(190), "no sample within 1 MHz of 3.4944 GHz"),
+], ids=["3.5 GHz channel coarse", "4 GHz channel coarse", "4.5 GHz channel coarse", "20 MHz grid",
+        "ends at 4.7 GHz", "centres and edges only", "no centre point"])
+def test_sp_fine_sweep_fails(tmp_path, mode, freq, reason):
+    write_sp(tmp_path, "hg", True)
+    write_sp(tmp_path, "lg", False)
+    write_band(tmp_path, mode, freq=freq)
+    run = run_measure(tmp_path, "sp")
+    print(run.stderr.strip())
+    assert run.returncode != 0 and run.stdout == ""
+    assert f"sp_{mode}_band.dat: {reason}" in run.stderr
+
+
+def test_sp_fine_sweep_without_s21_fails(tmp_path):
+    write_sp(tmp_path, "hg", True)
+    write_sp(tmp_path, "lg", False)
+    write_band(tmp_path, "hg", drop=("S_2_1",))
+    run = run_measure(tmp_path, "sp")
+    print(run.stderr.strip())
+    assert run.returncode != 0 and run.stdout == ""
+    assert "sp_hg_band.dat: no vector S_2_1" in run.stderr
+
+
+def test_sp_without_fine_sweep_fails(tmp_path):
+    write_sp(tmp_path, "hg", True)
+    write_sp(tmp_path, "lg", False)
+    (tmp_path / "sp_lg_band.dat").unlink()
+    run = run_measure(tmp_path, "sp")
+    print(run.stderr.strip())
+    assert run.returncode != 0 and run.stdout == ""
+    assert "cannot read" in run.stderr and "sp_lg_band.dat" in run.stderr
+
+
+# 40 ns turns the phase 112 degrees a step: too far to unwrap
+def test_sp_fine_sweep_too_coarse_to_unwrap_fails(tmp_path):
+    write_sp(tmp_path, "hg", True)
+    write_sp(tmp_path, "lg", False)
+    write_band(tmp_path, "lg", s21=np.exp(-2j * np.pi * BAND_FREQ * 40e-9))
+    run = run_measure(tmp_path, "sp")
+    print(run.stderr.strip())
+    assert run.returncode != 0 and run.stdout == ""
+    assert "sp_lg_band.dat: S21's phase turns over 90 degrees between samples" in run.stderr
 
 
 # noise
@@ -679,6 +880,11 @@ def valid_sp(directory):
     return ["sp"], "sp_lg.dat", "S_2_1"
 
 
+def valid_sp_band(directory):
+    valid_sp(directory)
+    return ["sp"], "sp_hg_band.dat", "S_2_1"
+
+
 def valid_noise(directory):
     write_noise_ranges(directory, True)
     return ["noise", "--temp-c", "27"], "noise_lg.dat", "inoise_spectrum"
@@ -733,7 +939,7 @@ def break_input(path, vector, fault):
 
 
 @pytest.mark.parametrize("fault", ["missing file", "missing vector", "garbled line", "short line", "nan"])
-@pytest.mark.parametrize("valid", [valid_sp, valid_noise, valid_tran, valid_loop, valid_p1db,
+@pytest.mark.parametrize("valid", [valid_sp, valid_sp_band, valid_noise, valid_tran, valid_loop, valid_p1db,
                                    valid_settle, valid_settle_drive])
 def test_broken_input_fails(tmp_path, valid, fault):
     arguments, name, vector = valid(tmp_path)
