@@ -11,7 +11,8 @@ answers the case and what that run showed. Figures are from the sign-off run on 
 `signoff run signoff/jonra.toml` at the four locked corners, unless a row says otherwise. The rows
 of the first four sections give the figures of the revision that answered them, before the core was
 redrawn; the test or run they name still answers the case, and the datasheet gives this revision's
-figures. The rows of the third round give this revision's figures.
+figures. The rows of the third round give the second pass's figures; the fourth pass replaced the in2
+shunt that E1 and E9 name (see F7).
 
 Cases from the plan review
 --------------------------
@@ -395,7 +396,16 @@ mended the circuit for F1, F5, F13 and F14 (Ccas on VSSRF, the whole decap dampe
 gate, Lg 2.05 nH, Lm 1.4 nH, Rfb 1.8 kohm, Cc1 11.5 um). Its figures below are from
 `signoff run` of signoff/jonra.toml and signoff/jonra_rf.toml and from `make netlistings`, all on the
 extracted core of that revision. The cases that belong to the low-gain redesign (F2 to F4, F6 to F8,
-F11) are named here with no fix yet, and no row here claims them.
+F11) were answered by the fourth pass, a low gain that keeps high gain's band and delay: the in2
+shunt is gone; a cut at ld to vdd, Rld (110 ohm rppd) through the PMOS switch Mld, takes most of the
+step ahead of M3; stage 2's rsil shunt load on out2 (Rsh, 85 ohm) sits behind a 0.34 pF block with
+the NMOS switch Msw; Rby with the PMOS switch Mby bypasses part of Rfb in low gain; a second inverter
+makes rangeq for the PMOS switches; and a gate stopper Rst (118 ohm) sits on the follower. Their
+rows give the fourth pass's figures, from `signoff run` of signoff/jonra.toml (baseband card) and
+signoff/jonra_rf.toml (RF card in threes) on its extracted core at the five sign-off corners
+(ff_cold_bcs added), from `make wiring-loss` and from `make netlistings`. Not all are met, and the
+rows say so: F2's delay difference on the baseband card, F3's centred step on the RF card at
+ff_cold_bcs (by 0.07 dB), F4's wiring budget and F6's aim of 9 mA.
 
 .. list-table::
    :header-rows: 1
@@ -420,20 +430,46 @@ F11) are named here with no fix yet, and no row here claims them.
    * - F2
      - Low gain is narrow-band, so RANGE moves the group delay by up to 98 ps at a channel centre.
      - high
-     - None in this revision: the low-gain cut is redesigned with the delay rows.
-     - None yet; open as step_band_edges for its step.
+     - The capacitive in2 shunt is gone; low gain is cut resistively at ld (Rld and Mld to vdd) and by
+       the out2 shunt behind its 0.34 pF block (F7, F11). The sp bench reads the step at 3.1, 3.5, 4,
+       4.5 and 4.8 GHz, both ripples, and the group delay on a 7.8 MHz grid in the channels at
+       3494.4, 3993.6 and 4492.8 MHz; project rows step_3g1, step_3g5, step_4g5, step_4g8 (10 to
+       14 dB), ripple_lg (low gain's ripple less high gain's, at most 1.5 dB), delay_step (at most
+       50 ps), delay_flat_hg and delay_flat_lg (at most 50 ps within a channel), in both
+       configurations.
+     - Band and in-channel delay met; the delay difference **not met** on the baseband card. Steps
+       10.80 to 13.06 dB over the band and the five corners on the baseband card, 11.14 to 13.51 dB
+       on the RF card (was 10.2 to 17.1 dB); ripple_lg 1.34 and 1.41 dB (low gain's ripple 2.27 to
+       3.31 dB against 7.2 to 9.0 dB before); delay_flat_lg 8.0 and 7.4 ps (was up to 87 ps);
+       delay_flat_hg 11.7 and 11.1 ps. delay_step: 55.3 to 75.5 ps on the baseband card, over 50 ps
+       at every corner (worst ss_hot, third channel); 40.0 to 49.6 ps on the RF card, met. The tries
+       are in *Design failures*, section *The fourth pass*. It stays open as a pending row
+       (signoff/pending), so `signoff run signoff/jonra.toml` ends SIGNOFF OPEN on it.
    * - F3
      - The 4 GHz step sits 0.64 dB inside its 10 dB limit at ff_cold.
      - medium
-     - None in this revision: centred with the low-gain redesign.
-     - Row gain_step: 11.13 (ff_cold) to 13.17 dB (ss_cold) on the baseband card, 11.00 to 12.04 dB
-       on the RF card (before the stabilising revision 10.64 and 10.24 dB at ff_cold).
+     - The cut's resistors in rppd where the specification does not name rsil, the out2 branch set
+       mostly by its capacitor, and the switches sized with their spread counted (F8); project rows
+       step_4g_centred (11 to 13 dB at the specification's four corners) and step_4g_mismatch (30
+       fixed-seed samples at ss_hot, 10 to 14 dB), in both configurations; at ff_cold_bcs the locked
+       gain_step's 10 to 14 dB (F8).
+     - Met on both cards. step_4g_centred: 11.90 (ss_hot) to 12.16 dB (ss_cold) on the baseband
+       card, 12.07 to 12.30 dB on the RF card; at ff_cold_bcs the step is 12.81 dB (baseband) and
+       13.07 dB (RF), inside gain_step's 14 dB. step_4g_mismatch: 11.75 to 11.96 dB (baseband) and 11.87 to
+       12.20 dB (RF). At the crossings ss_hot_wcs and ff_hot_low (`make crossings`, not in CI) the
+       step is 10.82 and 10.85 dB, under 11 dB.
    * - F4
      - The wiring loss lies on a few nodes, out2 and the in2 switch's node first.
      - medium
-     - None in this revision: the new low-gain cut removes the in2 switch node.
-     - `make wiring-loss` prints the per-net table (2.83 dB at ss_hot; out2 0.97, vg1 0.52, sh4
-       0.46 dB lead); open as wiring_loss.
+     - The in2 shunt and its switch node sh4 are gone; out2 keeps one light branch (Rsh, 0.5 x 5 um,
+       over its 15 um Csh1, with Msw beside it). `make wiring-loss` prints the per-net table, and
+       the datasheet's *Wiring loss* carries it.
+     - **Not met.** `make wiring-loss`: 2.91 dB at ss_hot (14.20 dB drawn, 17.11 dB with the 236
+       wiring capacitors, 1.669 pF, deleted), against 2.83 dB before and the 1.0 dB budget. out2's
+       share fell from 0.97 to 0.79 dB and sh4's 0.46 dB is gone, but ld now costs 0.44 dB (was
+       -0.18) and the new nodes sl1, g5m and sb1 cost 0.30, 0.17 and 0.13 dB. No gain was recovered
+       for margin or current: least high-gain S21 is 14.20 dB at ss_hot (14.29 before). Open as
+       wiring_loss.
    * - F5
      - s22_hg has 0.14 dB of margin; the idle rows' 70.5 uV is a DC drop, not a signal; the NF
        margin is 1.57 dB.
@@ -448,18 +484,43 @@ F11) are named here with no fix yet, and no row here claims them.
    * - F6
      - The current stays at 10.23 mA at tt against the aim of 9 mA.
      - medium
-     - None in this revision.
-     - Row supply_current_tt (10.22 mA at tt); open as current_budget.
+     - Three cuts toward 9 mA were tried (buffer's tail 25 % less, 9.35 mA; stage 2 22 % less,
+       9.75 mA; one tail finger less, 9.79 mA), each leaving high-gain S21 at ss_hot at or under
+       14 dB on the drawn core (*Design failures*, section *The fourth pass*). The finger taken off
+       the buffer went to stage 2 for low gain's compression at ss_cold instead (M4 110 um).
+     - **Not met.** Row supply_current_tt at 10.52 mA: 10.25 mA at tt (12.30 mW); least high-gain
+       S21 at ss_hot 14.20 dB on the baseband card and 17.33 dB on the RF card, at least 14 dB on
+       both. Open as current_budget.
    * - F7
      - A cut at ld alone is neither flat nor matched.
      - medium
-     - None in this revision: belongs to the low-gain redesign.
-     - None yet.
+     - The cut is split: Rld, 110 ohm rppd, with Mld (50 um PMOS, source at vdd) from ld to vdd
+       takes most of the step, ahead of M3; stage 2's rsil shunt on out2 (Rsh 85 ohm, Csh1 0.34 pF,
+       Msw 60 um) takes the rest (F11); Rby (0.9 kohm rppd) with Mby (10 um PMOS), both ends near
+       vdd, bypasses part of Rfb in low gain so that S11_LG holds. The review's split (about 150 ohm
+       at ld, 200 ohm at out2 behind a large block) was tried as about 200 and 70 ohm behind 5.4 pF:
+       40 to 48 ps, but the step reached 14.05 dB at 3.1 GHz (ff_cold, RF card) and low gain
+       compressed at -21.0 dBm at tt on the schematic, so more of the step was moved to ld, which
+       costs delay (*Design failures*, section *The fourth pass*). Low gain's compression was rerun.
+     - Match and compression met, delay not (F2). s11_lg -9.57 dB (ss_cold, baseband) and
+       -10.47 dB (ff_cold, RF in threes); -9.57 dB or lower on all five netlistings of
+       `make netlistings`. p1db_lg_over_hg 8.96 dB (ff_cold), p1db_lg_corners -19.56 dBm
+       (ss_cold). Steps 10.80 to 13.51 dB across the band on both cards; ripple_lg 1.34 and
+       1.41 dB; delay_step 55.3 to 75.5 ps (baseband, missed) and 40.0 to 49.6 ps (RF).
    * - F8
      - A switched resistor against Ld's fixed loss spreads the step over the corners.
      - medium
-     - None in this revision: belongs to the low-gain redesign.
-     - None yet.
+     - Rld in rppd (100 to 119 ohm over the resistor corners, flat over temperature); Mld at 50 um,
+       about 30 to 60 ohm on over the corners, a third of the cut, its spread counted in the step;
+       Msw at 60 um (about 17 ohm). ff, 1.32 V, -40 C, res bcs is a sign-off corner, ff_cold_bcs, in
+       signoff/jonra.toml, signoff/jonra_rf.toml and signoff/jonra_core.toml: every row but
+       step_4g_centred runs there.
+       The planted fault ld_cut_rsil (Rld drawn in rsil) is caught by step_4g_centred.
+     - 4 GHz step over the five corners 11.90 to 12.81 dB (baseband) and 12.07 to 13.07 dB (RF),
+       largest at ff_cold_bcs, where gain_step's locked 10 to 14 dB holds on both cards and every
+       other row holds except delay_step on the baseband card (59.4 ps). ld_cut_rsil: 16.40 to
+       20.57 dB, caught at each of step_4g_centred's four corners. At the hot crossings the step is
+       lowest: 10.82 dB at 4 GHz and 9.94 dB at 3.1 GHz at ss_hot_wcs (`make crossings`).
    * - F9
      - One instance a finger is the RF card's most lenient netlisting: grouped in threes, K_HG
        0.594 and S11_LG -5.21 dB; one instance a device, K_HG 0.575.
@@ -485,8 +546,15 @@ F11) are named here with no fix yet, and no row here claims them.
    * - F11
      - Moving the whole step off stage 2 departs from the specification's rsil shunt on out2.
      - low
-     - None in this revision: the out2 rsil shunt stays.
-     - None yet.
+     - Stage 2 keeps its RANGE-switched rsil shunt load on out2, which sets part of the step: Rsh,
+       rsil 0.5 x 5 um (85 ohm at tt, 60 to 124 ohm over the corners and temperature), Csh1, one
+       15 um cap_cmim (0.34 pF), and Msw, source at vss. It is not resistive through its block as
+       the review proposed: Csh1 is 151 ohm at 3.1 GHz and 98 ohm at 4.8 GHz, most of the branch's
+       impedance, because with a 0.72 pF block the rsil's drift put the 4 GHz step at 14.0 dB at
+       ff_cold_bcs (*Design failures*, section *The fourth pass*).
+     - The step rows above; the schematic (cells/jonra_stage2.sch). The shunt's share shows in the
+       planted fault switch_width (Msw at one finger's width): low-gain S21 at 4 GHz moves 0.54 to
+       1.38 dB from the committed model, and model_s21_lg catches it at ss_hot and ss_cold.
    * - F12
      - Small facts: ld sits 66 to 71 mV below vdd; the PMOS RF card keeps its fringe with rgo
        22 ohm and rshg 20; only the netlist's capacitor lines are Magic's under the RF card.
@@ -504,7 +572,10 @@ F11) are named here with no fix yet, and no row here claims them.
      - The sp bench prints reject_0g7_db, reject_1g7_db, reject_2g4_db and reject_5g1_db, recorded
        at every corner on both cards in the datasheet (not gated): baseband +4.6 to +5.2, -0.03 to
        +0.90, -0.45 to +0.48, +1.09 to +1.54 dB; RF card +4.2 to +5.7, +0.38 to +0.81, +0.19 to
-       +0.54, -0.94 to +0.34 dB (before: -1.5 dB at 2.4 GHz at tt, -2.4 dB at ff_cold).
+       +0.54, -0.94 to +0.34 dB (before: -1.5 dB at 2.4 GHz at tt, -2.4 dB at ff_cold). The fourth
+       pass lost part of it: at 2.4 GHz -0.65 to -2.06 dB on the baseband card and -1.38 to +0.35 dB
+       on the RF card over the five corners (the datasheet's *Blocker rejection and reverse
+       isolation*).
    * - F14
      - Each K dip has its own mechanism: output reflection with gain at 0.8 GHz, the reverse path
        through Rfb and Cfb near 6.7 GHz.
