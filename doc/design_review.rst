@@ -542,7 +542,9 @@ ff_cold_bcs (by 0.07 dB), F4's wiring budget and F6's aim of 9 mA.
        (benches/op_rf.spice); the other decks are short enough as they are.
      - `signoff run signoff/jonra_rf.toml` took 214 s on 8 cores, its longest deck p1db at about
        190 s; the whole of .ci/run took 551 s on a clean clone with all three configurations, and
-       523 s after the stabilising revision (its RF spec group 213 s).
+       523 s after the stabilising revision (its RF spec group 213 s). With the fourth pass's fifth
+       corner, ff_cold_bcs, and its new sp rows, .ci/run took 648 s on a clean clone beside the
+       locked copy, with an empty HOME (the RF spec group 281 s).
    * - F11
      - Moving the whole step off stage 2 departs from the specification's rsil shunt on out2.
      - low
