@@ -82,7 +82,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1420 -530 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 -480 0 0 {name=l16 sig_type=std_logic lab=vb2}
-T {M4 replica, 1:52, same L: 2.7 mA in stage 2} 1540 -550 0 0 0.25 0.25 {}
+T {M4 replica, 1:52, same L: 2.6 mA in stage 2} 1540 -550 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=MN2
 l=1u
 w=50u
@@ -189,7 +189,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3120 -110 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 -160 0 0 {name=l34 sig_type=std_logic lab=vb3}
-T {M6 replica, 1:44, same L: about 3.1 mA in the buffer} 3240 -230 0 0 0.25 0.25 {}
+T {M6 replica, 1:44, same L: about 3.2 mA in the buffer} 3240 -230 0 0 0.25 0.25 {}
 C {lab_pin.sym} 3120 -320 0 1 {name=l35 sig_type=std_logic lab=vb3}
 C {sg13g2_pr/cap_cmim.sym} 3520 -160 0 0 {name=C6
 model=cap_cmim

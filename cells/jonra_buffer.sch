@@ -53,7 +53,7 @@ N 370 -170 370 -150 {lab=s5}
 C {lab_pin.sym} 370 -150 0 1 {name=l13 sig_type=std_logic lab=s5}
 N 370 -200 460 -200 {lab=vss}
 C {lab_pin.sym} 460 -200 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {source follower, 90 um at about 3.1 mA
+T {source follower, 90 um at about 3.2 mA
 into 50 ohm} 290 -130 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 100 0 0 {name=M6
 l=0.2u
@@ -70,7 +70,7 @@ N 370 130 370 150 {lab=vss}
 C {lab_pin.sym} 370 150 0 1 {name=l17 sig_type=std_logic lab=vss}
 N 370 100 370 130 {lab=vss}
 T {tail current source, 44 times MR6 from vb3, about
-3.1 mA: one finger less than at 51 times, its 0.4 mA
+3.2 mA: one finger less than at 51 times, its 0.4 mA
 went to stage 2's M4; the follower's gm buys back part
 of the drawn core's wiring loss at 4.8 GHz; 0.2 um long:
 less drain capacitance on s5} 290 170 0 0 0.3 0.3 {layer=8}

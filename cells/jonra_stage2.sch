@@ -27,7 +27,7 @@ C {lab_pin.sym} -40 0 0 0 {name=l8 sig_type=std_logic lab=in2}
 N 20 30 20 50 {lab=vss}
 C {lab_pin.sym} 20 50 0 1 {name=l9 sig_type=std_logic lab=vss}
 N 20 0 20 30 {lab=vss}
-T {common source, 44 um at 2.7 mA: more overdrive
+T {common source, 44 um at 2.6 mA: more overdrive
 than at 66.5 um, so low gain's open-loop swing on
 it compresses later; wider costs that, narrower
 costs s11 at ff_cold; one Vgs through Rf} -60 70 0 0 0.3 0.3 {layer=8}
@@ -45,7 +45,7 @@ C {lab_pin.sym} -40 -250 0 0 {name=l11 sig_type=std_logic lab=vb2}
 N 20 -220 20 -200 {lab=out2}
 C {lab_pin.sym} 20 -200 0 1 {name=l12 sig_type=std_logic lab=out2}
 N 20 -250 20 -280 {lab=vdd}
-T {current source 2.7 mA, 52 times MR4: M3's overdrive,
+T {current source 2.6 mA, 52 times MR4: M3's overdrive,
 as low gain compresses on M3's input swing (ss_cold);
 0.2 um long: 44 mV over saturation at ss_hot, 1.08 V,
 under make headroom's 50 mV (80 mV at 2.2 mA);

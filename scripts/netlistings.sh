@@ -94,14 +94,15 @@ done
 [ "$failed" -eq 0 ] || die "a rerun failed"
 
 # check that the unchanged copy reproduces the sign-off run, so the rewrites alone differ: the same
-# figures, each within 1e-4 of its value (group delay, a derivative of phase, moves in its sixth digit)
+# figures, none missing, each within 1e-4 of its value (group delay, a derivative of phase, moves in
+# its sixth digit); a log with no figure fails
 same_figures() { # post.log post.log
     python3 - "$1" "$2" <<'PY'
 import sys
 def read(path):
     return dict(line.split(" = ") for line in open(path).read().splitlines() if " = " in line)
 a, b = read(sys.argv[1]), read(sys.argv[2])
-sys.exit(a.keys() != b.keys() or any(abs(float(a[k]) - float(b[k])) > 1e-4 * max(1.0, abs(float(a[k]))) for k in a))
+sys.exit(not a or a.keys() != b.keys() or any(abs(float(a[k]) - float(b[k])) > 1e-4 * max(1.0, abs(float(a[k]))) for k in a))
 PY
 }
 for corner in "${corners[@]}"; do

@@ -17,8 +17,9 @@ gain's point is high gain's plus whatever the cut takes off ahead of M3.
 | on out2 | out2, Rsh (rsil 0.5 x 5 um, 85 ohm), Csh1 (0.34 pF), Msw (60 um NMOS, rangeb on its gate), vss | the rest of the step, after M3 |
 | Rfb's bypass | fb1, Rby (rppd 0.5 x 1.5 um, 0.9 kohm), Mby (10 um PMOS), ld | the low-gain match, where the cut at ld lowers the feedback's gain |
 
-M3 is 44 um wide at 2.7 mA (M4 at 110 um, 52 times its mirror), so it runs with more overdrive than
-at 2.2 mA; that 0.5 mA came from one finger of the buffer's tail. A split that put more of the step
+M3 is 44 um wide at 2.6 mA (M4 at 110 um, 52 times its mirror; 2.63 mA at tt in an
+operating-point run of the schematic), so it runs with more overdrive than at 2.2 mA; the buffer's
+tail gave up one finger, about 0.4 mA, to pay for it. A split that put more of the step
 on out2 (about 70 ohm there, 200 ohm at ld) kept low gain's delay closer to high gain's, but with the
 out2 shunt heavy, M3 swung as far in low gain as in high gain for the same output: low gain
 compressed at -21.0 dBm at tt on the schematic.

@@ -393,6 +393,16 @@ With high-gain S21 of at least 14 dB at ss_hot held first: the buffer's tail 25 
 less gave 9.79 mA and 14.01 dB before the cut was drawn, 13.67 dB drawn. That finger's 0.4 mA went
 to stage 2 for low gain's compression instead (above); the core draws 10.25 mA at tt.
 
+### Stage 2's current source lost its headroom
+
+Stage 2's M4 went from 90 to 110 um at the same length and mirror ratio 52, so it carries 2.63 mA at
+tt instead of 2.2 mA. `make headroom` (the schematic's operating point at the slow corners) then finds
+it 44 mV over saturation at ss_hot, under the 50 mV that the script asks of every signal-path device;
+it was 80 mV. Cause: more current through the same device raises its saturation voltage, and out2's
+DC level is set by M3's Vgs. Not mended: a wider M4 with MR4 widened at the same ratio would lower it
+at the cost of out2's capacitance, with high-gain S21 at ss_hot at 14.20 dB against the 14 dB floor.
+It stands in signoff/pending as headroom_m4.
+
 ### Layout slips of the new devices
 
 Rsh longer than 8 um reached lane D and shorted out2 to rangeb. rsil narrower than 0.5 um is clamped
