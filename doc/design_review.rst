@@ -187,6 +187,12 @@ Cases found by simulation
      - The feedback resistor's far end is a port of stage 2 (fb) and a pin of the core, joined to
        in2 in jonra_top (see D5).
      - Loop bench (benches/loop.spice) breaks the loop there, on the extracted core.
+   * - S4
+     - Ground-lead inductance above the benches' loses K and S11; a reference well under 50 uA,
+       S21 at ss_hot.
+     - high
+     - Both are the datasheet's conditions of use.
+     - Rows k_hg, s11_hg, s21_hg, met at the benches' leads and 50 uA.
 
 Cases from the review of the first cut
 --------------------------------------

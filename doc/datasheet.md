@@ -30,9 +30,9 @@ bench and no logic fault. The two RANGE inverters are four transistors inside th
 | RFIN | input | RF input, 50 ohm, DC-blocked on chip; connect through the gate inductor Lg |
 | RFOUT | output | RF output, 50 ohm, DC-blocked from the follower on chip; a 415 ohm shunt ties it to VSS at DC |
 | VDD | supply | 1.08 to 1.32 V |
-| VSS | ground | core ground |
-| VSSRF | ground | RF ground of stage 1: the return of the degeneration inductor Ls and of the cascode gate's decoupling Ccas; give it its own ground connection, apart from VSS, and join the core's vssrf pin to it |
-| IREF | input | 50 uA reference current into the pin |
+| VSS | ground | core ground; its lead inductance is a condition of stability (*Operating conditions*) |
+| VSSRF | ground | RF ground of stage 1: the return of the degeneration inductor Ls and of the cascode gate's decoupling Ccas; give it its own ground connection, apart from VSS, and join the core's vssrf pin to it; its lead inductance is a condition of stability (*Operating conditions*) |
+| IREF | input | 50 uA reference current into the pin; the gain rests on it (*Operating conditions*) |
 | RANGE | input | 1.2 V CMOS level: high or open selects high gain, low selects low gain |
 
 The drawn core has thirteen pins on its edge: vdd, vss, vssrf, iref, range, rfin, ls, lm_d, lm_s,
@@ -135,9 +135,9 @@ corner*).
 |---|---|
 | supply | 1.08 to 1.32 V |
 | temperature | -40 to 125 C |
-| reference current | 50 uA into IREF |
+| reference current | 50 uA into IREF. Every figure in this datasheet is at 50 uA. The gain falls with the reference current, and at ss_hot a reference well under 50 uA misses the specification's 13 dB of high-gain S21. |
 | source and load | 50 ohm, each behind the bench pad model (60 fF in series with 15 ohm to ground) |
-| supply leads in the benches | VDD 1 nH and 0.3 ohm; VSS and VSSRF 0.2 nH and 0.1 ohm each |
+| supply and ground leads | at most VDD 1 nH and 0.3 ohm, VSS and VSSRF 0.2 nH and 0.1 ohm each, the benches' leads. The stability and match rows are met with these leads. More inductance on VSS or VSSRF makes K fall below 1 and, on the baseband card, S11 rise over -7 dB; on the RF card K falls below 1 with little more than these. |
 
 The sign-off corners: tt (1.2 V, 27 C); ss_hot (ss, 1.08 V, 125 C); ss_cold (ss, 1.08 V, -40 C);
 ff_cold (ff, 1.32 V, -40 C); and, since this revision, ff_cold_bcs (ff, 1.32 V, -40 C, with res, cap
@@ -148,8 +148,8 @@ signoff/jonra.toml, signoff/jonra_rf.toml and signoff/jonra_core.toml, and every
 
 ## Performance
 
-Every row of the specification and of the project, with its worst figure over the five sign-off
-corners and its source, on both of the kit's MOS cards. Source "extracted" means the transistor
+Every row of the specification and of the project, at the operating conditions above, with its
+worst figure over the five sign-off corners and its source, on both of the kit's MOS cards. Source "extracted" means the transistor
 benches on the extracted core (capacitance only), and "model" the real-number model against them.
 The baseband column comes from the sign-off run of this revision, `signoff run signoff/jonra.toml`,
 on Magic's extracted netlist as it is (the baseband card, one instance a finger); the RF column from
