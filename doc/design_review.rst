@@ -188,11 +188,11 @@ Cases found by simulation
        in2 in jonra_top (see D5).
      - Loop bench (benches/loop.spice) breaks the loop there, on the extracted core.
    * - S4
-     - Ground-lead inductance above the benches' loses K and S11; a reference well under 50 uA,
-       S21 at ss_hot.
+     - Ground-lead inductance above the benches' loses K, and S11 on the baseband card; IREF well
+       under 50 uA, S21 at ss_hot.
      - high
      - Both are the datasheet's conditions of use.
-     - Rows k_hg, s11_hg, s21_hg, met at the benches' leads and 50 uA.
+     - Rows k_hg, s11_hg, s21_hg: met at those conditions.
 
 Cases from the review of the first cut
 --------------------------------------

@@ -149,8 +149,9 @@ signoff/jonra.toml, signoff/jonra_rf.toml and signoff/jonra_core.toml, and every
 ## Performance
 
 Every row of the specification and of the project, at the operating conditions above, with its
-worst figure over the five sign-off corners and its source, on both of the kit's MOS cards. Source "extracted" means the transistor
-benches on the extracted core (capacitance only), and "model" the real-number model against them.
+worst figure over the five sign-off corners and its source, on both of the kit's MOS cards. Source
+"extracted" means the transistor benches on the extracted core (capacitance only), and "model" the
+real-number model against them.
 The baseband column comes from the sign-off run of this revision, `signoff run signoff/jonra.toml`,
 on Magic's extracted netlist as it is (the baseband card, one instance a finger); the RF column from
 `signoff run signoff/jonra_rf.toml`, on the same netlist with its fingers in three-finger instances
